@@ -1,0 +1,63 @@
+* Calibration logic in co-simulation
+
+* d_cosim hands a vector port to its node list most significant bit first,
+* so the input list runs from D9 down to CLK and the output list from A5 down to T0.
+* The bridges take ground as their reference and {vddd} as the logic swing.
+.subckt cal_logic_cosim CLK RST_N PD CAL_EN DEC D0 D1 D2 D3 D4 D5 D6 D7 D8 D9
++ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 F0 F1 F2 F3 F4 F5 F6
++ SAMPLE COMP_CLK A0 A1 A2 A3 A4 A5 VDDD VSSD
+
+* Sense the inputs at half the logic supply
+Ainputs [D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DEC CAL_EN PD RST_N CLK]
++ [d9_in d8_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in d0_in dec_in cal_en_in pd_in rst_n_in clk_in]
++ logic_input
+.model logic_input adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
+
+* Run the logic in Icarus
+Alogic [d9_in d8_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in d0_in dec_in cal_en_in pd_in rst_n_in clk_in]
++ [a5_out a4_out a3_out a2_out a1_out a0_out comp_clk_out sample_out
++ f6_out f5_out f4_out f3_out f2_out f1_out f0_out
++ t14_out t13_out t12_out t11_out t10_out t9_out t8_out t7_out t6_out t5_out t4_out t3_out t2_out t1_out t0_out]
++ logic_core
+.model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sylca_cosim.vvp"] delay=1p
+
+* Drive the outputs with the cells' edges and source resistance
+Aoutputs [t0_out t1_out t2_out t3_out t4_out t5_out t6_out t7_out t8_out t9_out t10_out t11_out t12_out t13_out t14_out
++ f0_out f1_out f2_out f3_out f4_out f5_out f6_out sample_out comp_clk_out a0_out a1_out a2_out a3_out a4_out a5_out]
++ [t0_drive t1_drive t2_drive t3_drive t4_drive t5_drive t6_drive t7_drive t8_drive t9_drive
++ t10_drive t11_drive t12_drive t13_drive t14_drive f0_drive f1_drive f2_drive f3_drive f4_drive f5_drive f6_drive
++ sample_drive comp_clk_drive a0_drive a1_drive a2_drive a3_drive a4_drive a5_drive]
++ logic_output
+.model logic_output dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
+
+Rt0 t0_drive T0 1k
+Rt1 t1_drive T1 1k
+Rt2 t2_drive T2 1k
+Rt3 t3_drive T3 1k
+Rt4 t4_drive T4 1k
+Rt5 t5_drive T5 1k
+Rt6 t6_drive T6 1k
+Rt7 t7_drive T7 1k
+Rt8 t8_drive T8 1k
+Rt9 t9_drive T9 1k
+Rt10 t10_drive T10 1k
+Rt11 t11_drive T11 1k
+Rt12 t12_drive T12 1k
+Rt13 t13_drive T13 1k
+Rt14 t14_drive T14 1k
+Rf0 f0_drive F0 1k
+Rf1 f1_drive F1 1k
+Rf2 f2_drive F2 1k
+Rf3 f3_drive F3 1k
+Rf4 f4_drive F4 1k
+Rf5 f5_drive F5 1k
+Rf6 f6_drive F6 1k
+Rsample sample_drive SAMPLE 1k
+Rcomp_clk comp_clk_drive COMP_CLK 1k
+Ra0 a0_drive A0 1k
+Ra1 a1_drive A1 1k
+Ra2 a2_drive A2 1k
+Ra3 a3_drive A3 1k
+Ra4 a4_drive A4 1k
+Ra5 a5_drive A5 1k
+.ends cal_logic_cosim

@@ -1,0 +1,37 @@
+// Co-simulation wrapper
+// ngspice may reject an analog step after the logic has run ahead, and the
+// Icarus shim calls any step-back longer than one precision tick an error.
+// Keep the precision at 100 ps, and the decks' time step at or below it.
+`timescale 1ns / 100ps
+
+module sylca_cosim (
+    input  logic [14:0] pins_in,
+    output logic [29:0] pins_out
+);
+
+    logic [14:0] T;
+    logic [6:0]  F;
+    logic        SAMPLE;
+    logic        COMP_CLK;
+    logic [5:0]  REF_A;
+
+    cal_logic logic_core (
+        .CLK(pins_in[0]),
+        .RST_N(pins_in[1]),
+        .PD(pins_in[2]),
+        .CAL_EN(pins_in[3]),
+        .DEC(pins_in[4]),
+        .D(pins_in[14:5]),
+        .T(T),
+        .F(F),
+        .SAMPLE(SAMPLE),
+        .COMP_CLK(COMP_CLK),
+        .REF_A(REF_A)
+    );
+
+    // Delay the outputs by the logic's clock insertion and clock-to-output time.
+    // The drivers' latches close about 0.7 ns after the CLK pin's edge, so
+    // outputs that moved sooner would be caught a period early.
+    assign #1.5 pins_out = {REF_A, COMP_CLK, SAMPLE, F, T};
+
+endmodule
