@@ -1,20 +1,20 @@
 * Calibration logic in co-simulation
 
 * d_cosim hands a vector port to its node list most significant bit first,
-* so the input list runs from D9 down to CLK and the output list from A5 down to T0.
+* so the input list runs from PRESET_SIGN down to CLK and the output list from A5 down to T0.
 * The bridges take ground as their reference and {vddd} as the logic swing.
 .subckt cal_logic_cosim CLK RST_N PD CAL_EN DEC D0 D1 D2 D3 D4 D5 D6 D7 D8 D9
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 F0 F1 F2 F3 F4 F5 F6
-+ SAMPLE COMP_CLK A0 A1 A2 A3 A4 A5 VDDD VSSD
++ SAMPLE COMP_CLK A0 A1 A2 A3 A4 A5 PRESET PRESET_SIGN VDDD VSSD
 
 * Sense the inputs at half the logic supply
-Ainputs [D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DEC CAL_EN PD RST_N CLK]
-+ [d9_in d8_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in d0_in dec_in cal_en_in pd_in rst_n_in clk_in]
+Ainputs [PRESET_SIGN PRESET D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DEC CAL_EN PD RST_N CLK]
++ [preset_sign_in preset_in d9_in d8_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in d0_in dec_in cal_en_in pd_in rst_n_in clk_in]
 + logic_input
 .model logic_input adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
 
 * Run the logic in Icarus
-Alogic [d9_in d8_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in d0_in dec_in cal_en_in pd_in rst_n_in clk_in]
+Alogic [preset_sign_in preset_in d9_in d8_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in d0_in dec_in cal_en_in pd_in rst_n_in clk_in]
 + [a5_out a4_out a3_out a2_out a1_out a0_out comp_clk_out sample_out
 + f6_out f5_out f4_out f3_out f2_out f1_out f0_out
 + t14_out t13_out t12_out t11_out t10_out t9_out t8_out t7_out t6_out t5_out t4_out t3_out t2_out t1_out t0_out]

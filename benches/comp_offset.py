@@ -110,7 +110,8 @@ def main():
             common=common,
         ))
 
-    # Load the deck once
+    # Load the deck once, from the run folder, where ngspice leaves its files
+    os.chdir(run_folder)
     print(f"loading the comparator at {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED', '?')}")
     simulator = Simulator(os.path.join(run_folder, "ngspice.log"))
     simulator.command("set num_threads=1")

@@ -15,6 +15,8 @@ Vcal cal_source 0 0
 Rcal cal_source CAL_EN 50
 Vdec dec_source 0 0
 Rdec dec_source DEC 50
+Rpreset PRESET 0 50
+Rsign PRESET_SIGN 0 50
 
 * Codes 512, then 1023 from 102.5 ns, then 513 from 202.5 ns
 Vd0 d0_source 0 PWL(0 0 102.45n 0 102.55n {vddd})
@@ -40,7 +42,7 @@ Rd9 d9_source D9 50
 
 Xlogic CLK RST_N PD CAL_EN DEC D0 D1 D2 D3 D4 D5 D6 D7 D8 D9
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 F0 F1 F2 F3 F4 F5 F6
-+ SAMPLE COMP_CLK A0 A1 A2 A3 A4 A5 VDDD VSSD cal_logic_cosim
++ SAMPLE COMP_CLK A0 A1 A2 A3 A4 A5 PRESET PRESET_SIGN VDDD VSSD cal_logic_cosim
 
 * Load each output like a driver input
 Ct14 T14 0 10f

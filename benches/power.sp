@@ -2,7 +2,7 @@ Sylca analog power at 200 MS/s
 .include $ROOT/benches/macro.spice
 
 Xdut d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
-+ clk rst_n pd cal_en iref outp outn vdda 0 vddd 0 sylca_macro
++ clk rst_n pd cal_en iref outp outn vdda 0 vddd 0 preset preset_sign sylca_macro
 
 * Supplies
 VDDA vdda 0 {vdd}
@@ -41,6 +41,10 @@ RRST rst_source rst_n 50
 VHIGH high 0 {vddd}
 RCAL high cal_en 50
 RPD pd 0 50
+
+* Coefficient preset hook unused
+RPRESET preset 0 50
+RSIGN preset_sign 0 50
 
 .control
 set num_threads=1

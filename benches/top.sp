@@ -2,7 +2,7 @@ Sylca whole circuit: loop sign, ramp and full-scale step
 .include $ROOT/benches/macro.spice
 
 Xdut d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
-+ clk rst_n pd cal_en iref outp outn vdda 0 vddd 0 sylca_macro
++ clk rst_n pd cal_en iref outp outn vdda 0 vddd 0 preset preset_sign sylca_macro
 
 * Supplies
 VDDA vdda 0 {vdd}
@@ -22,13 +22,15 @@ COUTN outn 0 1p
 VCLK clk_source 0 pulse(0 {vddd} 2.5n 50p 50p 2.45n 5n)
 RCLK clk_source clk 50
 
-* Stimulus from a vector file; it sends PD, CAL_EN, RST_N, D9 .. D0
-Astimulus [pd_drive cal_en_drive rst_n_drive d9_drive d8_drive d7_drive d6_drive d5_drive d4_drive d3_drive d2_drive d1_drive d0_drive] stimulus
+* Stimulus from a vector file; it sends PRESET_SIGN, PRESET, PD, CAL_EN, RST_N, D9 .. D0
+Astimulus [preset_sign_drive preset_drive pd_drive cal_en_drive rst_n_drive d9_drive d8_drive d7_drive d6_drive d5_drive d4_drive d3_drive d2_drive d1_drive d0_drive] stimulus
 .model stimulus d_source input_file="$ROOT/build/benches/top_stimulus.txt"
-Adrive [pd_drive cal_en_drive rst_n_drive d9_drive d8_drive d7_drive d6_drive d5_drive d4_drive d3_drive d2_drive d1_drive d0_drive]
-+ [pd_source cal_en_source rst_n_source d9_source d8_source d7_source d6_source d5_source d4_source d3_source d2_source d1_source d0_source] stimulus_output
+Adrive [preset_sign_drive preset_drive pd_drive cal_en_drive rst_n_drive d9_drive d8_drive d7_drive d6_drive d5_drive d4_drive d3_drive d2_drive d1_drive d0_drive]
++ [preset_sign_source preset_source pd_source cal_en_source rst_n_source d9_source d8_source d7_source d6_source d5_source d4_source d3_source d2_source d1_source d0_source] stimulus_output
 .model stimulus_output dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
 RPD pd_source pd 50
+RPRESET preset_source preset 50
+RSIGN preset_sign_source preset_sign 50
 RCAL cal_en_source cal_en 50
 RRST rst_n_source rst_n 50
 RD0 d0_source d0 50
@@ -48,8 +50,8 @@ set num_threads=1
 * the digital edges here come through bridges with 100 ps edges, so keep the default
 option xtrtol=7
 option klu
-save v(clk) v(rst_n) v(cal_en) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(xdut.comp_clk) v(xdut.dec) v(outp) v(outn)
-tran 100p 2.3u
-wrdata top.txt v(clk) v(rst_n) v(cal_en) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(xdut.comp_clk) v(xdut.dec) v(outp) v(outn)
+save v(clk) v(rst_n) v(cal_en) v(preset) v(preset_sign) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(xdut.comp_clk) v(xdut.dec) v(outp) v(outn)
+tran 100p 2.65u
+wrdata top.txt v(clk) v(rst_n) v(cal_en) v(preset) v(preset_sign) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(xdut.comp_clk) v(xdut.dec) v(outp) v(outn)
 .endc
 .end

@@ -18,6 +18,11 @@ RAMP_POINTS = 128
 RAMP_STEP = 8
 # Average each ramp level over the end of its period, ahead of the next edge
 LEVEL_WINDOW = 1.5e-9
+# Clock periods from the edge that registers a sampled code to the edge
+# ahead of its comparator clock
+STROBE_DELAY = 5
+CHECK_CODES = (64, 960)
+CHECK_LATE = 2
 
 
 def level_at(time, value, instants, threshold):
@@ -30,11 +35,11 @@ def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
     print(f"top_post: reading {run}/top.txt", file=sys.stderr)
     time, columns = measure.read_wrdata(os.path.join(run, "top.txt"))
-    if len(columns) != 17:
-        raise SystemExit(f"top.txt holds {len(columns)} vectors, 17 expected")
-    clk, rst_n, cal_en = columns[0:3]
-    data = columns[3:13]
-    comp_clk, dec, outp, outn = columns[13:17]
+    if len(columns) != 19:
+        raise SystemExit(f"top.txt holds {len(columns)} vectors, 19 expected")
+    clk, rst_n, cal_en, preset, preset_sign = columns[0:5]
+    data = columns[5:15]
+    comp_clk, dec, outp, outn = columns[15:19]
     out = outp - outn
 
     # Decode the applied inputs at each clock edge
@@ -48,9 +53,11 @@ def main():
         raise SystemExit("expected two reset releases in the stimulus")
 
     # Check the loop sign: DEC takes both values late in the idle phase
-    loop_end = edges[np.nonzero(in_reset[releases[0]:])[0][0] + releases[0]]
-    strobes = measure.rising_edges(time, comp_clk, vddd / 2)
-    strobes = strobes[(strobes > edges[releases[0]]) & (strobes + period / 2 < loop_end)]
+    presets = measure.rising_edges(time, preset, vddd / 2)
+    if presets.size != 2 * len(CHECK_CODES):
+        raise SystemExit(f"{presets.size} coefficient presets in the stimulus, 4 expected")
+    all_strobes = measure.rising_edges(time, comp_clk, vddd / 2)
+    strobes = all_strobes[(all_strobes > edges[releases[0]]) & (all_strobes < presets[0])]
     decisions = level_at(time, dec, strobes + period / 2, vdd / 2)
     print(f"loop_decisions = {decisions.size}")
     if decisions.size < LOOP_DECISIONS:
@@ -59,6 +66,22 @@ def main():
     print(f"loop_dec_ones = {int(late.sum())}")
     if late.all() or not late.any():
         raise SystemExit("DEC held one value over the last decisions: the loop runs away")
+
+    # Check DEC at codes off the reference's midpoint, with every coefficient
+    # preset to -8 LSB (DAC above the reference) and then +8 LSB (below)
+    bounds = np.append(presets[1:], edges[releases[1]])
+    for start, stop in zip(presets, bounds):
+        negative = not level_at(time, preset_sign, [start], vddd / 2)[0]
+        block = all_strobes[(all_strobes > start) & (all_strobes < stop)][-CHECK_LATE:]
+        sampled = codes[np.searchsorted(edges, block) - 1 - STROBE_DELAY]
+        if block.size < CHECK_LATE or sampled[0] not in CHECK_CODES or np.any(sampled != sampled[0]):
+            raise SystemExit(f"the preset check sampled codes {sampled.tolist()}, not one of {CHECK_CODES}")
+        seen = level_at(time, dec, block + period / 2, vdd / 2).astype(int)
+        sign = "minus" if negative else "plus"
+        print(f"preset_{sign}_{sampled[0]}_dec = {seen[-1]}")
+        if np.any(seen != int(negative)):
+            raise SystemExit(f"DEC {seen.tolist()} at code {sampled[0]} with h preset to "
+                             f"{'-' if negative else '+'}8 LSB; the loop's sign is wrong there")
 
     # Find the ramp and sample each level at the end of its output period
     ramp = np.arange(RAMP_POINTS) * RAMP_STEP

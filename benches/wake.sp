@@ -2,7 +2,7 @@ Sylca wake-up from power-down at code 1023
 .include $ROOT/benches/macro.spice
 
 Xdut d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
-+ clk rst_n pd cal_en iref outp outn vdda 0 vddd 0 sylca_macro
++ clk rst_n pd cal_en iref outp outn vdda 0 vddd 0 preset preset_sign sylca_macro
 
 * Supplies
 VDDA vdda 0 {vdd}
@@ -39,6 +39,10 @@ RD6 high d6 50
 RD7 high d7 50
 RD8 high d8 50
 RD9 high d9 50
+
+* Coefficient preset hook unused
+RPRESET preset 0 50
+RSIGN preset_sign 0 50
 
 .control
 set num_threads=1

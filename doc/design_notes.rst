@@ -57,3 +57,13 @@ Time reversal in the Icarus shim
 --------------------------------
 
 In the power bench, ngspice rejected analog steps just after the logic's outputs moved, and the Icarus shim reported 151 time reversals of 1 to 36 ps, each an error that voids a run. The shim reports a step-back only when it is longer than one tick of the Verilog time precision. The wrapper's precision is now 100 ps, and every co-simulation deck keeps its time step at 100 ps or less.
+
+Hold race between the logic and the drivers
+-------------------------------------------
+
+The first top bench at tt read an INL and a DNL of 8 LSB, with ramp steps of 16 codes next to steps of none. The logic's outputs moved 0.3 ns after the CLK pin's edge, while the drivers' master latches close about 0.7 ns after it, so a driver sometimes took the new code one period early. The co-simulation wrapper now delays the logic's outputs by 1.5 ns, which stands for the logic's clock insertion and clock-to-output delay. The logic flow must keep its outputs at least that late after the CLK pin's edge, as a minimum output delay in its constraints.
+
+Output disturbed by the sampling capacitors
+-------------------------------------------
+
+The wake and top benches first judged settling on the raw output, and neither record ever settled to 1 LSB. Each time the S/H starts to track, its 200 fF capacitors, still charged to the reference, are connected to the outputs, and the differential output moves by up to about 0.5 mV in mid-period (top bench at tt, after the full-scale step). It recovers within about 0.5 ns. The benches now read each period's output as its mean over the last 1.5 ns before the next clock edge, as the ramp does. The disturbance itself is a dynamic error that the model and the SFDR rows will have to carry.

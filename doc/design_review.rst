@@ -60,8 +60,8 @@ Second review of the plan
      - Logic developer testbench (``make -C logic check``). Model run that idles at 512 first (*not built*).
    * - At D = 512 both reference lines come from tap 32, so swapped reference lines or a SAMPLE pulse one period off still let DEC toggle.
      - Serious
-     - Checks at D = 64 and 960 in the sampled period, with the opposite code in the other three and that level's coefficient preset to -8 and then +8 LSB.
-     - *Not built*; listed in ``signoff/pending``.
+     - Checks at D = 64 and 960 in the sampled period, with the opposite code in the other three and every coefficient preset to -8 and then +8 LSB through a test hook of the co-simulation wrapper. DEC must be 1 and then 0.
+     - ``top`` bench at every corner, ahead of the ramp.
    * - Until the cell currents return after power-down, the comparator sees only its offset, and about 30 wrong updates a wake-up build up in the retained coefficients.
      - Serious
      - Updates are blocked from the asynchronous assertion of PD until 512 clocks after it falls.

@@ -5,7 +5,7 @@
 `timescale 1ns / 100ps
 
 module sylca_cosim (
-    input  logic [14:0] pins_in,
+    input  logic [16:0] pins_in,
     output logic [29:0] pins_out
 );
 
@@ -28,6 +28,18 @@ module sylca_cosim (
         .COMP_CLK(COMP_CLK),
         .REF_A(REF_A)
     );
+
+    // Preset every coefficient from the testbench
+    // A rising pins_in[15] loads -8 LSB into all sixteen words, or +8 LSB
+    // while pins_in[16] is high, so a bench can check the loop's sign at codes
+    // where the reference is not zero. This hook exists in co-simulation only.
+    for (genvar w = 0; w < 16; w++) begin : preset_word
+        always @(posedge pins_in[15]) begin
+            if (pins_in[16]) force logic_core.coefficients.level_word[w].storage.q = 15'h1000;
+            else force logic_core.coefficients.level_word[w].storage.q = 15'h7000;
+            release logic_core.coefficients.level_word[w].storage.q;
+        end
+    end
 
     // Delay the outputs by the logic's clock insertion and clock-to-output time.
     // The drivers' latches close about 0.7 ns after the CLK pin's edge, so

@@ -24,7 +24,53 @@ Sylca is a 10-bit, 200 MS/s current-steering transmit DAC hard macro for the I/Q
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `signoff run signoff/sylca.toml` on the schematics (the sign-off run of `make check`, RUN_NAME). Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). No layout is drawn yet, so nothing here is from an extracted netlist.
+
+| Row | Limit | Result | Corner | Source |
+|---|---|---|---|---|
+| Ramp INL, whole circuit with the logic in the loop | at most 1.0 LSB | INL_TT LSB | tt | transistors |
+| Ramp DNL of an 8-code step, whole circuit | at most 1.0 LSB | DNL_WORST LSB (DNL_RANGE) | all three | transistors |
+| Full-scale step settling to 0.5 LSB, array | at most 4 ns | SETTLE_WORST ns (SETTLE_RANGE) | all three | transistors, schematic core |
+| Wake-up to 1 LSB after PD falls | at most 2 us | WAKE_WORST ns (WAKE_RANGE) | all three | transistors |
+| Power-down current with the logic's leakage | at most 10 uA | PD_TOTAL uA (analog PD_ANALOG uA, logic 1.15 x PD_LOGIC uA) | ff_hot | transistors and OpenSTA |
+| Analog power at 200 MS/s | at most 24 mW | POWER mW | tt | transistors |
+| Comparator offset sigma, 30 mismatch samples | at most 2 mV | COMP_WORST mV (COMP_RANGE) | all three | transistors |
+| Calibrated INL, SFDR, convergence, model agreement | see the specification | not built yet | | model |
+| Logic bench, reset test, flow | see the specification | not built yet | | logic |
+
+The top bench also checks the calibration loop's sign on transistors. It idles at D = 512 with calibration on and fails unless DEC takes both values in the last 16 of 64 decisions. It then presets every coefficient to -8 LSB and then +8 LSB, samples D = 64 and then D = 960 with the opposite code in the other three periods, and fails unless DEC is 1 and then 0. The open items are listed in `signoff/pending`, which `make check` prints.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA, VSSA | supply | 1.8 V analog supply for the cells, loads, drivers, bias, reference, S/H and comparator |
+| VDDD, VSSD | supply | 1.8 V logic supply |
+| CLK | input | 200 MHz sample clock; hold it low in power-down |
+| D[9:0] | input | offset-binary code, registered on the rising edge of CLK |
+| RST_N | input | asynchronous reset, active low; clears every coefficient |
+| PD | input | power-down, active high, asynchronous |
+| CAL_EN | input | coefficient updates on (1) or frozen (0); the correction is always applied |
+| IREF | input | 62.5 uA reference current, sunk by the bias diode (about 0.85 V at the pin, also in power-down) |
+| OUTP, OUTN | output | differential output across the on-chip 50 ohm loads, V(OUTP) - V(OUTN) = 0.391 mV x (D - 511.5) |
+
+The analog output follows D by three clock periods plus the drivers' delay (about 0.7 ns at tt). In power-down the bias keeps IREF flowing and holds VBN, the cascode line goes to VSSA, the clocks stop, and the coefficients are kept. The output is back within 1 LSB within 2 us of PD falling. After PD falls, coefficient updates stay blocked for about 512 clocks while the cell currents return. With CAL_EN = 0 after a reset, every coefficient is zero and you measure the uncalibrated DAC.
+
+## Blocks
+
+| Block | File | Design |
+|---|---|---|
+| bias | circuits/bias.spice | IREF into 16 fine units with cascodes; VCASN from a mirrored branch that switches off in power-down |
+| fine unit | circuits/fine_unit.spice | 2.4/6.5 um source (0.64% current sigma at ss_cold) and a short cascode |
+| fine_dac | circuits/fine_dac.spice | 127 separate fine units in 7 binary bits, one switch pair a bit |
+| msb_core | circuits/msb_core.spice | 15 cells of 64 fingers of the fine unit's geometry, in centre-out order |
+| switch_driver | circuits/switch_driver.spice | master-slave latch, outputs crossing high at the switch gates (the dissertation's section 5.2.2) |
+| clock_tree | circuits/clock_tree.spice | gated root and four leaves for the 22 drivers |
+| loads | circuits/loads.spice | two 20 x 21 um res_generic_po resistors, about 51 ohm at tt |
+| ref_dac | circuits/ref_dac.spice | 64 segments of the loads' geometry, a 16-unit replica, two PMOS tap trees |
+| sample_hold | circuits/sample_hold.spice | bottom-plate sampling on 200 fF MIM capacitors, CLK-timed hold (the dissertation's section 5.4) |
+| comparator | circuits/comparator.spice | two-stage resistor-loaded NMOS preamplifier, StrongARM latch, SR latch |
+| cal_logic | logic/*.sv | pipeline, dithered correction, sign-error LMS with a two-step gear, latch coefficient file |
 
 ## Running it
 
@@ -41,6 +87,8 @@ Run the tests, which build everything from source, run pytest, then `signoff run
 ```
 make check
 ```
+
+While you design, run one bench at one corner, for example `signoff sim signoff/sylca.toml array_step --corner tt`. Two developer decks stay outside the sign-off configuration, because no row reads them: `benches/sense_chain.sp` (reference, S/H and comparator at grid codes, with the S/H gain) and `benches/logic_smoke.sp` (the logic in co-simulation). `make -C logic check` runs the logic's own Icarus testbench, which pytest also runs.
 
 `signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`, with its best figure and reason, and the check passes while that holds. `SIGNOFF FAIL` fails the check.
 
