@@ -23,6 +23,7 @@ LEVEL_WINDOW = 1.5e-9
 STROBE_DELAY = 5
 CHECK_CODES = (64, 960)
 CHECK_LATE = 2
+CHECK_FRAMES = 4
 
 
 def level_at(time, value, instants, threshold):
@@ -68,12 +69,17 @@ def main():
         raise SystemExit("DEC held one value over the last decisions: the loop runs away")
 
     # Check DEC at codes off the reference's midpoint, with every coefficient
-    # preset to -8 LSB (DAC above the reference) and then +8 LSB (below)
-    bounds = np.append(presets[1:], edges[releases[1]])
-    for start, stop in zip(presets, bounds):
-        negative = not level_at(time, preset_sign, [start], vddd / 2)[0]
-        block = all_strobes[(all_strobes > start) & (all_strobes < stop)][-CHECK_LATE:]
-        sampled = codes[np.searchsorted(edges, block) - 1 - STROBE_DELAY]
+    # preset to -8 LSB (DAC above the reference) and then +8 LSB (below).
+    # Judge the last decisions of each block, once the reference has long
+    # settled on the new tap.
+    preset_high = level_at(time, preset, sample, vddd / 2)
+    blocks = np.nonzero(~preset_high[:-1] & preset_high[1:])[0]
+    strobe_codes = np.searchsorted(edges, all_strobes) - 1 - STROBE_DELAY
+    for start in blocks:
+        negative = not level_at(time, preset_sign, [edges[start + 1]], vddd / 2)[0]
+        inside = (strobe_codes >= start) & (strobe_codes < start + 4 * CHECK_FRAMES)
+        block = all_strobes[inside][-CHECK_LATE:]
+        sampled = codes[strobe_codes[inside][-CHECK_LATE:]]
         if block.size < CHECK_LATE or sampled[0] not in CHECK_CODES or np.any(sampled != sampled[0]):
             raise SystemExit(f"the preset check sampled codes {sampled.tolist()}, not one of {CHECK_CODES}")
         seen = level_at(time, dec, block + period / 2, vdd / 2).astype(int)

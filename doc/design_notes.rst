@@ -67,3 +67,13 @@ Output disturbed by the sampling capacitors
 -------------------------------------------
 
 The wake and top benches first judged settling on the raw output, and neither record ever settled to 1 LSB. Each time the S/H starts to track, its 200 fF capacitors, still charged to the reference, are connected to the outputs, and the differential output moves by up to about 0.5 mV in mid-period (top bench at tt, after the full-scale step). It recovers within about 0.5 ns. The benches now read each period's output as its mean over the last 1.5 ns before the next clock edge, as the ramp does. The disturbance itself is a dynamic error that the model and the SFDR rows will have to carry.
+
+Preset check judged across a block boundary
+-------------------------------------------
+
+In the first clean-clone CI run the top bench failed at ss_cold with DEC = 0 at code 960 and every coefficient at -8 LSB. The post script had grouped the comparator strobes by time between preset pulses, and the strobe of each block's last frame lands after the next pulse, so it judged frames 1 and 2 of the block instead of 2 and 3. The strobes are now grouped by the code that each one samples.
+
+Slow sense path after a full-range tap change (open)
+----------------------------------------------------
+
+The same run shows a real weakness that is not fixed yet. At ss_cold, after REF_A jumped from 4 to 60 with the DAC output already correct to 0.5 LSB, the first two decisions (10 and 30 ns after the jump) read the DAC as below the reference although it lay 8.5 LSB above it. The third and fourth decisions were right. The reference trees or the sample-and-hold settle too slowly after a large tap change, and in use REF_A moves on every sampled code. The top bench's ramp INL at ss_cold also moved from 0.29 LSB (sign-off run of the first revision) to 0.08 LSB (clean-clone CI run of the second), with the same ramp after the same reset and only the code history before the reset changed, which points to a slow bias or reference tail as well. Both wait for the model's block benches, which will measure the reference's settling at each corner.
