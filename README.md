@@ -24,21 +24,23 @@ Sylca is a 10-bit, 200 MS/s current-steering transmit DAC hard macro for the I/Q
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/sylca.toml` on the schematics (the sign-off run of `make check`, RUN_NAME). Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). No layout is drawn yet, so nothing here is from an extracted netlist.
+All figures below come from one run of `signoff run signoff/sylca.toml` on the schematics (the sign-off run of `make check`, clean-clone run of `bash .ci/run` on revision b8e2b86, 2026-12-19). Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). No layout is drawn yet, so nothing here is from an extracted netlist.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| Ramp INL, whole circuit with the logic in the loop | at most 1.0 LSB | INL_TT LSB | tt | transistors |
-| Ramp DNL of an 8-code step, whole circuit | at most 1.0 LSB | DNL_WORST LSB (DNL_RANGE) | all three | transistors |
-| Full-scale step settling to 0.5 LSB, array | at most 4 ns | SETTLE_WORST ns (SETTLE_RANGE) | all three | transistors, schematic core |
-| Wake-up to 1 LSB after PD falls | at most 2 us | WAKE_WORST ns (WAKE_RANGE) | all three | transistors |
-| Power-down current with the logic's leakage | at most 10 uA | PD_TOTAL uA (analog PD_ANALOG uA, logic 1.15 x PD_LOGIC uA) | ff_hot | transistors and OpenSTA |
-| Analog power at 200 MS/s | at most 24 mW | POWER mW | tt | transistors |
-| Comparator offset sigma, 30 mismatch samples | at most 2 mV | COMP_WORST mV (COMP_RANGE) | all three | transistors |
+| Ramp INL, whole circuit with the logic in the loop | at most 1.0 LSB | 0.0216 LSB | tt | transistors |
+| Ramp DNL of an 8-code step, whole circuit | at most 1.0 LSB | 0.0503 LSB (from 0.0095 to 0.0503) | all three | transistors |
+| Full-scale step settling to 0.5 LSB, array | at most 4 ns | 2.464 ns (from 1.4 to 2.464) | all three | transistors, schematic core |
+| Wake-up to 1 LSB after PD falls | at most 2 us | 1730 ns (from 1525 to 1730) | all three | transistors |
+| Power-down current with the logic's leakage | at most 10 uA | 9.205 uA (analog 2.052 uA, logic 1.15 x 6.22 uA) | ff_hot | transistors and OpenSTA |
+| Analog power at 200 MS/s | at most 24 mW | 8.789 mW | tt | transistors |
+| Comparator offset sigma, 30 mismatch samples | at most 2 mV | 1.345 mV (from 1.235 to 1.345) | all three | transistors |
 | Calibrated INL, SFDR, convergence, model agreement | see the specification | not built yet | | model |
 | Logic bench, reset test, flow | see the specification | not built yet | | logic |
 
 The top bench also checks the calibration loop's sign on transistors. It idles at D = 512 with calibration on and fails unless DEC takes both values in the last 16 of 64 decisions. It then presets every coefficient to -8 LSB and then +8 LSB, samples D = 64 and then D = 960 with the opposite code in the other three periods, and fails unless DEC is 1 and then 0. The open items are listed in `signoff/pending`, which `make check` prints.
+
+Note these weak points of this revision. The power-down current has 0.8 uA of margin, and most of it is the logic's leakage (6.22 uA by OpenSTA at ff_100C_1v95 against a 5.65 uA budget). Wake-up takes 1.5 to 1.7 us against the plan's 1 us, because VBN carries about 100 pF of cell gate. At ss_cold the sense path needs more than 10 ns to settle after a full-range change of the reference tap, which is listed as open.
 
 ## Pins
 
