@@ -16,7 +16,7 @@ The bias, the fine section and the reference replica all use the fine unit. With
 One wide MSB source against 64 fine units
 -----------------------------------------
 
-An MSB cell whose source and cascode were single devices of 64 units' area came out 12% (tt), 19% (ss_cold) and 8% (ff_hot) away from 64 fine units, far outside the 32 LSB correction range. The kit's corner shift of threshold depends on the device width. The MSB source and cascode are now 64 fingers of the fine unit's own geometry, which matched 64 fine units within 0.01% at every corner in the array's own bench.
+An MSB cell whose source and cascode were single devices of 64 units' area came out 12% (tt), 19% (ss_cold) and 8% (ff_hot) away from 64 fine units, far outside the 32 LSB correction range. The kit's corner shift of threshold depends on the device width. The MSB source and cascode are now 64 fingers of the fine unit's own geometry, which matched 64 fine units within 0.01% at every corner. Both comparisons come from operating-point decks run while sizing, which are not kept in the project.
 
 Clock kick-through at the switch gates
 --------------------------------------
@@ -31,7 +31,7 @@ With the slave's transmission gates fed from the master's storage node, the cros
 Leakage of standard-threshold PMOS
 ----------------------------------
 
-In power-down at ff_hot the standard pfet_01v8 at L = 0.15 um leaked about 52 nA/um, which gave 10.3 uA in the drivers and the clock tree alone. Their PMOS devices are now pfet_01v8_hvt.
+In power-down at ff_hot the standard pfet_01v8 at L = 0.15 um leaked about 52 nA/um, which gave 10.3 uA in the drivers and the clock tree alone (a power-down deck run while sizing, not kept in the project). Their PMOS devices are now pfet_01v8_hvt.
 
 Balanced driver latches after the operating point
 -------------------------------------------------

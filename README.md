@@ -63,7 +63,7 @@ The analog output follows D by three clock periods plus the drivers' delay (abou
 | Block | File | Design |
 |---|---|---|
 | bias | circuits/bias.spice | IREF into 16 fine units with cascodes; VCASN from a mirrored branch that switches off in power-down |
-| fine unit | circuits/fine_unit.spice | 2.4/6.5 um source (0.64% current sigma at ss_cold) and a short cascode |
+| fine unit | circuits/fine_unit.spice | 2.4/6.5 um source (about 0.64% current sigma at ss_cold, estimated from gm/I; no Monte Carlo run yet) and a short cascode |
 | fine_dac | circuits/fine_dac.spice | 127 separate fine units in 7 binary bits, one switch pair a bit |
 | msb_core | circuits/msb_core.spice | 15 cells of 64 fingers of the fine unit's geometry, in centre-out order |
 | switch_driver | circuits/switch_driver.spice | master-slave latch, outputs crossing high at the switch gates (the dissertation's section 5.2.2) |
