@@ -56,7 +56,7 @@ Note these weak points of this revision. The power-down current has 0.8 uA of ma
 | IREF | input | 62.5 uA reference current, sunk by the bias diode (about 0.85 V at the pin, also in power-down) |
 | OUTP, OUTN | output | differential output across the on-chip 50 ohm loads, V(OUTP) - V(OUTN) = 0.391 mV x (D - 511.5) |
 
-The analog output follows D by three clock periods plus the drivers' delay (about 0.7 ns at tt). In power-down the bias keeps IREF flowing and holds VBN, the cascode line goes to VSSA, the clocks stop, and the coefficients are kept. The output is back within 1 LSB within 2 us of PD falling. After PD falls, coefficient updates stay blocked for about 512 clocks while the cell currents return. With CAL_EN = 0 after a reset, every coefficient is zero and you measure the uncalibrated DAC.
+The analog output follows D by three clock periods plus the drivers' delay (about 0.7 ns at tt, read off the top bench's output). In power-down the bias keeps IREF flowing and holds VBN, the cascode line goes to VSSA, the clocks stop, and the coefficients are kept. The output is back within 1 LSB within 2 us of PD falling. After PD falls, coefficient updates stay blocked for about 512 clocks while the cell currents return. With CAL_EN = 0 after a reset, every coefficient is zero and you measure the uncalibrated DAC.
 
 ## Blocks
 
@@ -68,7 +68,7 @@ The analog output follows D by three clock periods plus the drivers' delay (abou
 | msb_core | circuits/msb_core.spice | 15 cells of 64 fingers of the fine unit's geometry, in centre-out order |
 | switch_driver | circuits/switch_driver.spice | master-slave latch, outputs crossing high at the switch gates (the dissertation's section 5.2.2) |
 | clock_tree | circuits/clock_tree.spice | gated root and four leaves for the 22 drivers |
-| loads | circuits/loads.spice | two 20 x 21 um res_generic_po resistors, about 51 ohm at tt |
+| loads | circuits/loads.spice | two 20 x 21 um res_generic_po resistors of 50 ohm nominal |
 | ref_dac | circuits/ref_dac.spice | 64 segments of the loads' geometry, a 16-unit replica, two PMOS tap trees |
 | sample_hold | circuits/sample_hold.spice | bottom-plate sampling on 200 fF MIM capacitors, CLK-timed hold (the dissertation's section 5.4) |
 | comparator | circuits/comparator.spice | two-stage resistor-loaded NMOS preamplifier, StrongARM latch, SR latch |
