@@ -77,3 +77,8 @@ Slow sense path after a full-range tap change (open)
 ----------------------------------------------------
 
 The same run shows a real weakness that is not fixed yet. At ss_cold, after REF_A jumped from 4 to 60 with the DAC output already correct to 0.5 LSB, the first two decisions (10 and 30 ns after the jump) read the DAC as below the reference although it lay 8.5 LSB above it. The third and fourth decisions were right. The reference trees or the sample-and-hold settle too slowly after a large tap change, and in use REF_A moves on every sampled code. The top bench's ramp INL at ss_cold also moved from 0.29 LSB (sign-off run of the first revision) to 0.08 LSB (clean-clone CI run of the second), with the same ramp after the same reset and only the code history before the reset changed, which points to a slow bias or reference tail as well. Both wait for the model's block benches, which will measure the reference's settling at each corner.
+
+Wake bench over the default time limit
+--------------------------------------
+
+In the third clean-clone CI run the wake bench at tt had not finished after signoff's default 30 minutes, with the three corners of the top bench running beside it; in the two runs before it had finished in just under that. The wake bench now has 40 minutes, as the top bench has.
