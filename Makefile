@@ -1,30 +1,45 @@
 # Sylca build and checks
 
-PYTHON ?= python3
 BUILD := build
-CONFIGS := $(wildcard signoff/*.toml)
-LIMITS := signoff/sylca.limits.toml
-CONFIG_RUNS := $(filter-out $(LIMITS),$(CONFIGS))
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic stimulus test signoff check top clean
+# Put the project's Python first, so the benches' post scripts find numpy
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-all: logic stimulus
+.PHONY: all python logic stimulus layout test signoff check top crossings clean
+
+all: python logic stimulus layout
+
+# Python packages in a project environment
+python: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@echo "python: installing requirements.txt into $(VENV)"
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 logic:
 	$(MAKE) -C logic all synth
 
-stimulus: $(BUILD)/benches/top_stimulus.txt
+stimulus: $(BUILD)/benches/top_stimulus.txt $(BUILD)/benches/loop_stimulus.txt $(BUILD)/benches/preset_stimulus.txt
 
-$(BUILD)/benches/top_stimulus.txt: benches/top_stimulus.py
+$(BUILD)/benches/%_stimulus.txt: benches/top_stimulus.py $(VENV)/installed
 	@mkdir -p $(dir $@)
-	$(PYTHON) $< $@
+	$(PYTHON) $< $* $@
 
-test:
+# Drawn MSB core, written to build/gds/msb_core.gds
+layout:
+	$(MAKE) -C layout
+
+test: python logic
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration whole; a failure that is not pending fails here
 signoff: all
-	@for config in $(CONFIG_RUNS); do \
+	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
@@ -36,6 +51,11 @@ check: all test signoff
 # Whole circuit at the typical corner
 top: all
 	signoff sim signoff/sylca.toml top --corner tt
+
+# Each block's shortest bench at the crossings of the supply, temperature and
+# process ranges, outside CI; results go to build/crossings/
+crossings: all
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf $(BUILD)

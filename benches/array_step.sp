@@ -82,7 +82,8 @@ RF6 up f6 200
 .control
 set num_threads=1
 save v(outp) v(outn) v(clk)
-tran 5p 60n
+* Cap the step at 25 ps, which gave the same settling time as 5 ps within 1 ps
+tran 5p 60n 0 25p
 wrdata array_step.txt v(clk) v(outp,outn)
 .endc
 .end

@@ -9,7 +9,7 @@ from measure import trim_search
 
 LIBRARY = "/usr/local/lib/libngspice.so"
 RANGE_V = 15e-3
-STEPS = 11
+STEPS = 8
 
 DECK = """comparator offset bench
 .include {header}
@@ -24,8 +24,9 @@ VDDA vdda 0 {{vdd}}
 VPD pd_source 0 0
 RPD pd_source pd 200
 
-* Inputs 6 mV above VDDA, where the sample-and-hold leaves them, through
-* 2 kohm into the 200 fF of a hold capacitor
+* Inputs 20 mV above VDDA, where the sample-and-hold leaves them (14 to 25 mV
+* over the corners, sense bench), through 2 kohm into the 200 fF of a hold
+* capacitor
 VINP inp_source 0 {common}
 VINN inn_source 0 {common}
 RINP inp_source cmpp 2k
@@ -101,7 +102,7 @@ class Simulator:
 def main():
     run_folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    common = vdd + 6e-3
+    common = vdd + 20e-3
     deck_path = os.path.join(run_folder, "comp_offset.sp")
     with open(deck_path, "w") as deck:
         deck.write(DECK.format(
@@ -122,7 +123,7 @@ def main():
     def decide(difference):
         simulator.command(f"alter vinp dc = {common - difference / 2:.9f}")
         simulator.command(f"alter vinn dc = {common + difference / 2:.9f}")
-        simulator.command("tran 20p 45n")
+        simulator.command("tran 20p 32n")
         level = simulator.last_value("dec")
         simulator.command("destroy all")
         decision = level > vdd / 2

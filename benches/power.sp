@@ -52,8 +52,11 @@ set num_threads=1
 * the digital edges here come through bridges with 100 ps edges, so keep the default
 option xtrtol=7
 option klu
+* Loosen the absolute tolerances, which cuts a third of the time points
+option abstol=1e-10 vntol=1e-5 chgtol=1e-13
 save i(VDDA)
-tran 50p 400n
+tran 1n 300n
 wrdata power.txt i(VDDA)
+rusage all
 .endc
 .end

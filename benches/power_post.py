@@ -7,7 +7,7 @@ sys.path.insert(0, "model")
 import measure  # noqa: E402
 
 # Average over whole clock periods once reset and start-up are over
-WINDOW = (200e-9, 400e-9)
+WINDOW = (100e-9, 300e-9)
 
 
 def main():

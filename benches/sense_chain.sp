@@ -60,18 +60,19 @@ IOUTP outp 0 pulse({ip_other} {ip_test} 22.95n 100p 100p 4.9n 20n)
 .options reltol=1e-5 vntol=1e-7 abstol=1e-13
 .control
 set num_threads=1
-save v(vdda) v(outp) v(outn) v(vrefp) v(vrefn) v(cmpp) v(cmpn) v(dec) v(xref.tap64)
+save v(vdda) v(xref.tap0) v(outp) v(outn) v(vrefp) v(vrefn) v(cmpp) v(cmpn) v(dec) v(xref.tap64)
 
 * Measure the load resistance and the string scale
 op
 let supply = v(vdda)
 let loadn = v(outn)
 let loadp = v(outp)
+let top_tap = v(xref.tap0)
 let bottom = v(xref.tap64)
 setplot const
 let r_n = (op1.supply - op1.loadn) / 3.75m
 let r_p = (op1.supply - op1.loadp) / 375u
-let lsb_side = (op1.supply - op1.bottom) / 1024
+let lsb_side = (op1.top_tap - op1.bottom) / 1024
 let half = op1.supply / 2
 let lsb_uv = 2e6 * lsb_side
 echo lsb_uv = $&lsb_uv

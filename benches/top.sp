@@ -1,48 +1,33 @@
-Sylca whole circuit: loop sign, ramp and full-scale step
-.include $ROOT/benches/macro.spice
-
-Xdut d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
-+ clk rst_n pd cal_en iref outp outn vdda 0 vddd 0 preset preset_sign sylca_macro
-
-* Supplies
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
-
-* Reference current from its own bench supply, 10 Mohm and 1 pF at the pin
-VREFSUP iref_supply 0 3.3
-IIREF iref_supply iref 62.5u
-RIREF iref_supply iref 10meg
-CIREF iref 0 1p
-
-* External load, 1 pF a side
-COUTP outp 0 1p
-COUTN outn 0 1p
-
-* Clock at 200 MHz through 50 ohm
-VCLK clk_source 0 pulse(0 {vddd} 2.5n 50p 50p 2.45n 5n)
-RCLK clk_source clk 50
-
-* Stimulus from a vector file; it sends PRESET_SIGN, PRESET, PD, CAL_EN, RST_N, D9 .. D0
-Astimulus [preset_sign_drive preset_drive pd_drive cal_en_drive rst_n_drive d9_drive d8_drive d7_drive d6_drive d5_drive d4_drive d3_drive d2_drive d1_drive d0_drive] stimulus
+Sylca whole circuit: ramp and full-scale step
+.include $ROOT/benches/harness.spice
 .model stimulus d_source input_file="$ROOT/build/benches/top_stimulus.txt"
-Adrive [preset_sign_drive preset_drive pd_drive cal_en_drive rst_n_drive d9_drive d8_drive d7_drive d6_drive d5_drive d4_drive d3_drive d2_drive d1_drive d0_drive]
-+ [preset_sign_source preset_source pd_source cal_en_source rst_n_source d9_source d8_source d7_source d6_source d5_source d4_source d3_source d2_source d1_source d0_source] stimulus_output
-.model stimulus_output dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
-RPD pd_source pd 50
-RPRESET preset_source preset 50
-RSIGN preset_sign_source preset_sign 50
-RCAL cal_en_source cal_en 50
-RRST rst_n_source rst_n 50
-RD0 d0_source d0 50
-RD1 d1_source d1 50
-RD2 d2_source d2 50
-RD3 d3_source d3 50
-RD4 d4_source d4 50
-RD5 d5_source d5 50
-RD6 d6_source d6 50
-RD7 d7_source d7 50
-RD8 d8_source d8 50
-RD9 d9_source d9 50
+
+* Start every driver's slave latch in the state of code 0 (F = 32). Without this the
+* operating point can leave latches balanced with both switches off, and the cells'
+* first turn-on kicks VBN while the ramp or the idle phase is already running. .ic holds
+* the nodes through the whole operating point, where a .nodeset was lost in gmin stepping.
+.ic v(xdut.xanalog.xarray.xdt0.sp)=0 v(xdut.xanalog.xarray.xdt0.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdt1.sp)=0 v(xdut.xanalog.xarray.xdt1.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdt2.sp)=0 v(xdut.xanalog.xarray.xdt2.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdt3.sp)=0 v(xdut.xanalog.xarray.xdt3.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdt4.sp)=0 v(xdut.xanalog.xarray.xdt4.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdt5.sp)=0 v(xdut.xanalog.xarray.xdt5.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdt6.sp)=0 v(xdut.xanalog.xarray.xdt6.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdt7.sp)=0 v(xdut.xanalog.xarray.xdt7.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdt8.sp)=0 v(xdut.xanalog.xarray.xdt8.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdt9.sp)=0 v(xdut.xanalog.xarray.xdt9.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdt10.sp)=0 v(xdut.xanalog.xarray.xdt10.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdt11.sp)=0 v(xdut.xanalog.xarray.xdt11.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdt12.sp)=0 v(xdut.xanalog.xarray.xdt12.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdt13.sp)=0 v(xdut.xanalog.xarray.xdt13.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdt14.sp)=0 v(xdut.xanalog.xarray.xdt14.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdf0.sp)=0 v(xdut.xanalog.xarray.xdf0.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdf1.sp)=0 v(xdut.xanalog.xarray.xdf1.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdf2.sp)=0 v(xdut.xanalog.xarray.xdf2.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdf3.sp)=0 v(xdut.xanalog.xarray.xdf3.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdf4.sp)=0 v(xdut.xanalog.xarray.xdf4.sn)=1.6
+.ic v(xdut.xanalog.xarray.xdf5.sp)=1.6 v(xdut.xanalog.xarray.xdf5.sn)=0
+.ic v(xdut.xanalog.xarray.xdf6.sp)=0 v(xdut.xanalog.xarray.xdf6.sn)=1.6
 
 .control
 set num_threads=1
@@ -50,8 +35,12 @@ set num_threads=1
 * the digital edges here come through bridges with 100 ps edges, so keep the default
 option xtrtol=7
 option klu
+* Loosen the absolute tolerances, which cuts a third of the time points. The
+* settled output moved by less than 1 uV against the defaults.
+option abstol=1e-10 vntol=1e-5 chgtol=1e-13
 save v(clk) v(rst_n) v(cal_en) v(preset) v(preset_sign) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(xdut.comp_clk) v(xdut.dec) v(outp) v(outn)
-tran 100p 2.65u
+tran 1n 735n
 wrdata top.txt v(clk) v(rst_n) v(cal_en) v(preset) v(preset_sign) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(xdut.comp_clk) v(xdut.dec) v(outp) v(outn)
+rusage all
 .endc
 .end

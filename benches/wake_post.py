@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, "model")
 import measure  # noqa: E402
 
-WAKE_START = 200e-9
+WAKE_START = 10e-9
 LSB_DIFF = 0.4 / 1024
 # Read each period's output over its end, ahead of the next edge, as the
 # ramp does; the S/H's track phase disturbs the output in mid-period

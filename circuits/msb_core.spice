@@ -35,8 +35,4 @@ XM12 OUTP OUTN DP9 DN9 VBN VCASN VSSA msb_cell
 XM13 OUTP OUTN DP11 DN11 VBN VCASN VSSA msb_cell
 XM14 OUTP OUTN DP13 DN13 VBN VCASN VSSA msb_cell
 
-* estimated wire load
-CWP OUTP VSSA 30f
-CWN OUTN VSSA 30f
-
 .ends msb_core

@@ -4,97 +4,103 @@
 
 * Address buffers
 XMAN0 AC0 A0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 64 switch gates a line
-XMAP0 AC0 A0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS for equal edges
+XMAP0 AC0 A0 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS, high threshold for power-down
 XMBN0 AT0 AC0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 64 switch gates a line
-XMBP0 AT0 AC0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS for equal edges
+XMBP0 AT0 AC0 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS, high threshold for power-down
 XMAN1 AC1 A1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 64 switch gates a line
-XMAP1 AC1 A1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS for equal edges
+XMAP1 AC1 A1 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS, high threshold for power-down
 XMBN1 AT1 AC1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 64 switch gates a line
-XMBP1 AT1 AC1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS for equal edges
+XMBP1 AT1 AC1 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS, high threshold for power-down
 XMAN2 AC2 A2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 64 switch gates a line
-XMAP2 AC2 A2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS for equal edges
+XMAP2 AC2 A2 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS, high threshold for power-down
 XMBN2 AT2 AC2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 64 switch gates a line
-XMBP2 AT2 AC2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS for equal edges
+XMBP2 AT2 AC2 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS, high threshold for power-down
 XMAN3 AC3 A3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 64 switch gates a line
-XMAP3 AC3 A3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS for equal edges
+XMAP3 AC3 A3 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS, high threshold for power-down
 XMBN3 AT3 AC3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 64 switch gates a line
-XMBP3 AT3 AC3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS for equal edges
+XMBP3 AT3 AC3 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS, high threshold for power-down
 XMAN4 AC4 A4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 64 switch gates a line
-XMAP4 AC4 A4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS for equal edges
+XMAP4 AC4 A4 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS, high threshold for power-down
 XMBN4 AT4 AC4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 64 switch gates a line
-XMBP4 AT4 AC4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS for equal edges
+XMBP4 AT4 AC4 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS, high threshold for power-down
 XMAN5 AC5 A5 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 64 switch gates a line
-XMAP5 AC5 A5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS for equal edges
+XMAP5 AC5 A5 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS, high threshold for power-down
 XMBN5 AT5 AC5 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 64 switch gates a line
-XMBP5 AT5 AC5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS for equal edges
+XMBP5 AT5 AC5 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; twice the NMOS, high threshold for power-down
 
 * String
-* Every segment has the geometry of an output load, 20 x 21 um for a 0.6% sigma,
+* Every segment has the geometry of an output load, 26 x 27.3 um for a 0.45% sigma,
 * so tap voltages track the DAC output scale.
-XRS1 VDDA TAP1 sky130_fd_pr__res_generic_po w=20 l=21
-XRS2 TAP1 TAP2 sky130_fd_pr__res_generic_po w=20 l=21
-XRS3 TAP2 TAP3 sky130_fd_pr__res_generic_po w=20 l=21
-XRS4 TAP3 TAP4 sky130_fd_pr__res_generic_po w=20 l=21
-XRS5 TAP4 TAP5 sky130_fd_pr__res_generic_po w=20 l=21
-XRS6 TAP5 TAP6 sky130_fd_pr__res_generic_po w=20 l=21
-XRS7 TAP6 TAP7 sky130_fd_pr__res_generic_po w=20 l=21
-XRS8 TAP7 TAP8 sky130_fd_pr__res_generic_po w=20 l=21
-XRS9 TAP8 TAP9 sky130_fd_pr__res_generic_po w=20 l=21
-XRS10 TAP9 TAP10 sky130_fd_pr__res_generic_po w=20 l=21
-XRS11 TAP10 TAP11 sky130_fd_pr__res_generic_po w=20 l=21
-XRS12 TAP11 TAP12 sky130_fd_pr__res_generic_po w=20 l=21
-XRS13 TAP12 TAP13 sky130_fd_pr__res_generic_po w=20 l=21
-XRS14 TAP13 TAP14 sky130_fd_pr__res_generic_po w=20 l=21
-XRS15 TAP14 TAP15 sky130_fd_pr__res_generic_po w=20 l=21
-XRS16 TAP15 TAP16 sky130_fd_pr__res_generic_po w=20 l=21
-XRS17 TAP16 TAP17 sky130_fd_pr__res_generic_po w=20 l=21
-XRS18 TAP17 TAP18 sky130_fd_pr__res_generic_po w=20 l=21
-XRS19 TAP18 TAP19 sky130_fd_pr__res_generic_po w=20 l=21
-XRS20 TAP19 TAP20 sky130_fd_pr__res_generic_po w=20 l=21
-XRS21 TAP20 TAP21 sky130_fd_pr__res_generic_po w=20 l=21
-XRS22 TAP21 TAP22 sky130_fd_pr__res_generic_po w=20 l=21
-XRS23 TAP22 TAP23 sky130_fd_pr__res_generic_po w=20 l=21
-XRS24 TAP23 TAP24 sky130_fd_pr__res_generic_po w=20 l=21
-XRS25 TAP24 TAP25 sky130_fd_pr__res_generic_po w=20 l=21
-XRS26 TAP25 TAP26 sky130_fd_pr__res_generic_po w=20 l=21
-XRS27 TAP26 TAP27 sky130_fd_pr__res_generic_po w=20 l=21
-XRS28 TAP27 TAP28 sky130_fd_pr__res_generic_po w=20 l=21
-XRS29 TAP28 TAP29 sky130_fd_pr__res_generic_po w=20 l=21
-XRS30 TAP29 TAP30 sky130_fd_pr__res_generic_po w=20 l=21
-XRS31 TAP30 TAP31 sky130_fd_pr__res_generic_po w=20 l=21
-XRS32 TAP31 TAP32 sky130_fd_pr__res_generic_po w=20 l=21
-XRS33 TAP32 TAP33 sky130_fd_pr__res_generic_po w=20 l=21
-XRS34 TAP33 TAP34 sky130_fd_pr__res_generic_po w=20 l=21
-XRS35 TAP34 TAP35 sky130_fd_pr__res_generic_po w=20 l=21
-XRS36 TAP35 TAP36 sky130_fd_pr__res_generic_po w=20 l=21
-XRS37 TAP36 TAP37 sky130_fd_pr__res_generic_po w=20 l=21
-XRS38 TAP37 TAP38 sky130_fd_pr__res_generic_po w=20 l=21
-XRS39 TAP38 TAP39 sky130_fd_pr__res_generic_po w=20 l=21
-XRS40 TAP39 TAP40 sky130_fd_pr__res_generic_po w=20 l=21
-XRS41 TAP40 TAP41 sky130_fd_pr__res_generic_po w=20 l=21
-XRS42 TAP41 TAP42 sky130_fd_pr__res_generic_po w=20 l=21
-XRS43 TAP42 TAP43 sky130_fd_pr__res_generic_po w=20 l=21
-XRS44 TAP43 TAP44 sky130_fd_pr__res_generic_po w=20 l=21
-XRS45 TAP44 TAP45 sky130_fd_pr__res_generic_po w=20 l=21
-XRS46 TAP45 TAP46 sky130_fd_pr__res_generic_po w=20 l=21
-XRS47 TAP46 TAP47 sky130_fd_pr__res_generic_po w=20 l=21
-XRS48 TAP47 TAP48 sky130_fd_pr__res_generic_po w=20 l=21
-XRS49 TAP48 TAP49 sky130_fd_pr__res_generic_po w=20 l=21
-XRS50 TAP49 TAP50 sky130_fd_pr__res_generic_po w=20 l=21
-XRS51 TAP50 TAP51 sky130_fd_pr__res_generic_po w=20 l=21
-XRS52 TAP51 TAP52 sky130_fd_pr__res_generic_po w=20 l=21
-XRS53 TAP52 TAP53 sky130_fd_pr__res_generic_po w=20 l=21
-XRS54 TAP53 TAP54 sky130_fd_pr__res_generic_po w=20 l=21
-XRS55 TAP54 TAP55 sky130_fd_pr__res_generic_po w=20 l=21
-XRS56 TAP55 TAP56 sky130_fd_pr__res_generic_po w=20 l=21
-XRS57 TAP56 TAP57 sky130_fd_pr__res_generic_po w=20 l=21
-XRS58 TAP57 TAP58 sky130_fd_pr__res_generic_po w=20 l=21
-XRS59 TAP58 TAP59 sky130_fd_pr__res_generic_po w=20 l=21
-XRS60 TAP59 TAP60 sky130_fd_pr__res_generic_po w=20 l=21
-XRS61 TAP60 TAP61 sky130_fd_pr__res_generic_po w=20 l=21
-XRS62 TAP61 TAP62 sky130_fd_pr__res_generic_po w=20 l=21
-XRS63 TAP62 TAP63 sky130_fd_pr__res_generic_po w=20 l=21
-XRS64 TAP63 TAP64 sky130_fd_pr__res_generic_po w=20 l=21
+* Two segments above tap 0 put the mean of VREFP and VREFN 544 LSB below VDDA,
+* within half an LSB of the DAC output's common mode. The bottom plates then
+* barely move when the hold connects them to the reference, and the string,
+* which settles slowly under the trees' capacitance, is not disturbed.
+XRT1 VDDA TOP1 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRT2 TOP1 TAP0 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS1 TAP0 TAP1 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS2 TAP1 TAP2 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS3 TAP2 TAP3 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS4 TAP3 TAP4 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS5 TAP4 TAP5 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS6 TAP5 TAP6 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS7 TAP6 TAP7 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS8 TAP7 TAP8 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS9 TAP8 TAP9 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS10 TAP9 TAP10 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS11 TAP10 TAP11 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS12 TAP11 TAP12 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS13 TAP12 TAP13 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS14 TAP13 TAP14 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS15 TAP14 TAP15 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS16 TAP15 TAP16 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS17 TAP16 TAP17 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS18 TAP17 TAP18 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS19 TAP18 TAP19 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS20 TAP19 TAP20 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS21 TAP20 TAP21 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS22 TAP21 TAP22 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS23 TAP22 TAP23 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS24 TAP23 TAP24 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS25 TAP24 TAP25 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS26 TAP25 TAP26 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS27 TAP26 TAP27 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS28 TAP27 TAP28 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS29 TAP28 TAP29 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS30 TAP29 TAP30 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS31 TAP30 TAP31 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS32 TAP31 TAP32 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS33 TAP32 TAP33 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS34 TAP33 TAP34 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS35 TAP34 TAP35 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS36 TAP35 TAP36 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS37 TAP36 TAP37 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS38 TAP37 TAP38 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS39 TAP38 TAP39 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS40 TAP39 TAP40 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS41 TAP40 TAP41 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS42 TAP41 TAP42 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS43 TAP42 TAP43 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS44 TAP43 TAP44 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS45 TAP44 TAP45 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS46 TAP45 TAP46 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS47 TAP46 TAP47 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS48 TAP47 TAP48 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS49 TAP48 TAP49 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS50 TAP49 TAP50 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS51 TAP50 TAP51 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS52 TAP51 TAP52 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS53 TAP52 TAP53 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS54 TAP53 TAP54 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS55 TAP54 TAP55 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS56 TAP55 TAP56 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS57 TAP56 TAP57 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS58 TAP57 TAP58 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS59 TAP58 TAP59 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS60 TAP59 TAP60 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS61 TAP60 TAP61 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS62 TAP61 TAP62 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS63 TAP62 TAP63 sky130_fd_pr__res_generic_po w=26 l=27.3
+XRS64 TAP63 TAP64 sky130_fd_pr__res_generic_po w=26 l=27.3
 
 * Replica of sixteen fine units
 * PD needs no switch here, since the bias takes VCASN to VSSA in power-down and
@@ -117,9 +123,9 @@ XREP15 TAP64 VBN VCASN VSSA fine_unit
 XREP16 TAP64 VBN VCASN VSSA fine_unit
 
 * VREFN tree over taps 0 to 63, addressed by A
-* Switches of 4 um give about 0.6 kohm each, since the taps lie within 0.2 V of
+* Switches of 4 um give about 0.6 kohm each, since the taps lie within 0.25 V of
 * VDDA, so six in series with the string settle the sampling capacitor within 5 ns.
-XMN1_0 N1_0 AT0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMN1_0 N1_0 AT0 TAP0 VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMN1_1 N1_0 AC0 TAP1 VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMN1_2 N1_1 AT0 TAP2 VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMN1_3 N1_1 AC0 TAP3 VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -252,7 +258,7 @@ XMN6_0 VREFN AT5 N5_0 VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps
 XMN6_1 VREFN AC5 N5_1 VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * VREFP tree over taps 1 to 64, addressed by the complement of A
-* Switches of 4 um give about 0.6 kohm each, since the taps lie within 0.2 V of
+* Switches of 4 um give about 0.6 kohm each, since the taps lie within 0.25 V of
 * VDDA, so six in series with the string settle the sampling capacitor within 5 ns.
 XMP1_0 P1_0 AC0 TAP1 VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMP1_1 P1_0 AT0 TAP2 VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58

@@ -8,8 +8,11 @@ XCP CMPP BOTP sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, four times the prea
 XCN CMPN BOTN sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, four times the preamplifier input
 
 * Top-plate switches to VDDA
-XMTP CMPP GATE_TOP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 1 kohm, small injection
-XMTN CMPN GATE_TOP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 1 kohm, small injection
+* Each track starts with the bottom plates leaving the last reference for the
+* new DAC level, a full-range step that kicks the top plates by tens of mV.
+* The switches must pull them back to VDDA within the 3.5 ns left before the hold.
+XMTP CMPP GATE_TOP VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; 0.45 ns reset at ss_cold
+XMTN CMPN GATE_TOP VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; 0.45 ns reset at ss_cold
 
 * Bottom-plate switches to the DAC output
 XMDP BOTP GATE_DAC OUTP VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 500 ohm for 0.1 ns tracking

@@ -1,4 +1,5 @@
 * Sylca analog top
+.include sense_path.spice
 
 .subckt sylca IREF PD CLK T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
 + F0 F1 F2 F3 F4 F5 F6 SAMPLE COMP_CLK A0 A1 A2 A3 A4 A5 DEC OUTP OUTN VDDA VSSA
@@ -14,9 +15,7 @@ Xarray T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14
 Xloads OUTP OUTN VDDA loads
 
 * Calibration sense path
-Xref A0 A1 A2 A3 A4 A5 VREFP VREFN VBN VCASN PD VDDA VSSA ref_dac
-Xsh OUTP OUTN VREFP VREFN SAMPLE CLK CMPP CMPN VDDA VSSA sample_hold
-Xcomp CMPP CMPN COMP_CLK DEC PD VDDA VSSA comparator
+Xsense OUTP OUTN SAMPLE CLK COMP_CLK A0 A1 A2 A3 A4 A5 DEC VBN VCASN PD VDDA VSSA sense_path
 
 * Estimated wire loads
 * The output bus runs from the array across the loads to the S/H, the bias
@@ -25,8 +24,6 @@ Cw_outp OUTP VSSA 60f
 Cw_outn OUTN VSSA 60f
 Cw_vbn VBN VSSA 40f
 Cw_vcasn VCASN VSSA 40f
-Cw_vrefp VREFP VSSA 20f
-Cw_vrefn VREFN VSSA 20f
 Cw_clk CLK VSSA 30f
 
 .ends sylca

@@ -73,12 +73,95 @@ Preset check judged across a block boundary
 
 In the first clean-clone CI run the top bench failed at ss_cold with DEC = 0 at code 960 and every coefficient at -8 LSB. The post script had grouped the comparator strobes by time between preset pulses, and the strobe of each block's last frame lands after the next pulse, so it judged frames 1 and 2 of the block instead of 2 and 3. The strobes are now grouped by the code that each one samples.
 
-Slow sense path after a full-range tap change (open)
-----------------------------------------------------
+Slow sense path after a full-range tap change
+---------------------------------------------
 
-The same run shows a real weakness that is not fixed yet. At ss_cold, after REF_A jumped from 4 to 60 with the DAC output already correct to 0.5 LSB, the first two decisions (10 and 30 ns after the jump) read the DAC as below the reference although it lay 8.5 LSB above it. The third and fourth decisions were right. The reference trees or the sample-and-hold settle too slowly after a large tap change, and in use REF_A moves on every sampled code. The top bench's ramp INL at ss_cold also moved from 0.29 LSB (sign-off run of the first revision) to 0.08 LSB (clean-clone CI run of the second), with the same ramp after the same reset and only the code history before the reset changed, which points to a slow bias or reference tail as well. Both wait for the model's block benches, which will measure the reference's settling at each corner.
+The same run showed a real weakness. At ss_cold, after REF_A jumped from 4 to 60 with the DAC output already correct to 0.5 LSB, the first two decisions (10 and 30 ns after the jump) read the DAC as below the reference although it lay 8.5 LSB above it. The sense bench (``benches/sense.sp``) drives the reference, the S/H and the comparator through eight full-range tap changes with the DAC 2 LSB from the reference, and it showed three slow elements at ss_cold. Each track starts with the bottom plates leaving the last reference for the new DAC level, which kicked the top plates by about 95 mV, and the 2 um top-plate switches left 8.3 mV of it at the hold (10 mV at the comparator input). The preamplifier, with 30 kohm loads, recovered from that kick slowly, and its first-stage outputs fed back through the input pair's gate-drain capacitance onto the floating top plates, so the comparator still erred on inputs of the right sign. The string relaxes with a time constant of about 3 ns under the trees' capacitance, and the hold disturbed it again because the reference's common mode lay 31.5 LSB above the DAC output's. The top-plate switches are now 12 um (a 0.45 ns reset at ss_cold), the preamplifier runs 20 uA a side into 15 kohm, and two segments above tap 0 put the reference's common mode within half an LSB of the DAC output's. The sense bench now reads no wrong decision at tt, ss_cold and ff_hot, and the smallest input at the strobe is 300, 190 and 236 uV on the right side.
+
+Three other changes were run on the sense bench at ss_cold and rejected. Four times the first preamplifier current into 7.5 kohm gave 373 uV of margin but a comparator offset sigma of 1.88 mV at tt over 30 samples. Presenting REF_A one period earlier in the logic gave 118 uV, because the tap change then kicks the floating top plates during the previous hold. Narrower switches at the tree's leaves or wider ones near its root gave two to four wrong decisions.
+
+A shift remains. At ss_cold a decision just after a change from tap 60 to tap 4 is shifted by +0.3 mV at the comparator input (+1.2 LSB at the DAC output), and after a change from 4 to 60 by -0.1 mV (-0.4 LSB). It depends on the previous sampled code, so it biases each level's coefficient by the mean of that shift over the code history. The model must carry it.
+
+The top bench's ramp INL at ss_cold also moved from 0.29 LSB (sign-off run of the first revision) to 0.08 LSB (clean-clone CI run of the second), with the same ramp after the same reset. That change is not explained by these runs.
+
+Leakage of standard-threshold PMOS in the sense path
+-----------------------------------------------------
+
+The pd bench at ff_hot, with a separate supply for each block in a scratch copy of the deck, put 0.88 uA of the analog power-down current in the reference, 0.54 uA in the S/H and 0.85 uA in the comparator. Their address buffers and logic gates used standard-threshold PMOS devices, one of which is off in every state, like the drivers before them. The reference's address buffers and the comparator's gates are now pfet_01v8_hvt, and the analog power-down current at ff_hot fell from 2.065 to 0.709 uA (pd bench). The S/H's phase gates keep standard devices, because its hold instant must stay two fast gates after the CLK edge.
 
 Wake bench over the default time limit
 --------------------------------------
 
-In the third clean-clone CI run the wake bench at tt had not finished after signoff's default 30 minutes, with the three corners of the top bench running beside it; in the two runs before it had finished in just under that. The wake bench now has 40 minutes, as the top bench has.
+In the third clean-clone CI run the wake bench at tt had not finished after signoff's default 30 minutes, with the three corners of the top bench running beside it; in the two runs before it had finished in just under that. The wake bench was then given 40 minutes, which did not hold either (next note).
+
+Whole-circuit benches past their time limit
+-------------------------------------------
+
+A clean-clone CI run on 8 cores ended with the wake and top benches unfinished at all three corners after 40 minutes. ``rusage all`` on 400 ns of the top deck at tt showed 7425 accepted and 989 rejected time points, 34810 Newton iterations and 262 s of the 335 s analysis in device load, about 7.5 ms a load for about 1550 MOSFETs. The time points cluster at the clock's two edges and the logic's output edges, about 46 a period, so the co-simulation's 100 ps step limit was not the main cost. With the wrapper's precision at 1 ns and the step limit at 1 ns, the same 400 ns took 14% less.
+
+The time now goes only where a check reads it. The loop checks have two benches of their own (``loop`` for the idle phase, ``preset`` for the preset coefficients), and the top bench holds only the ramp and the step after a two-period reset. The wrapper's precision is 1 ns. In the top, wake and power benches abstol, vntol and chgtol are loosened to 1e-10, 1e-5 and 1e-13, which cut a third of the time points on 150 ns of the top deck and moved the settled output by less than 1 uV. The loop and preset benches keep the default tolerances (next notes). The wake bench drives the logic's pins with the static levels of code 1023 and SAMPLE once in four periods, so it runs without the co-simulation, and power-down lasts 10 ns, which is enough because the operating point is solved in power-down. The array bench caps its step at 25 ps, not 5 ps, which took 70% less time and gave the same settling time within 1 ps (40 ns of the array deck at tt). On the working machine with other simulations beside them, ``signoff sim`` took 325 CPU-seconds for the top bench at tt, 286 for the wake bench at tt, 135 for the power bench and 74 for the array bench at ss_cold.
+
+Wake-up set by the IREF diode
+-----------------------------
+
+The vector-driven wake bench at tt, with the first bias, gave wake_ns = 1600. When PD falls, the cells' sources leave triode as VCASN rises, and the channel charge that they give up lifts VBN by about half an overdrive, which doubles the cell current. Only the IREF diode's gm, about 0.5 mS, restored VBN across about 100 pF of gate. VBN is now driven, while awake, by a diode of 64 units fed with four times IREF through a PMOS mirror, at the IREF diode's current density. In power-down the mirror stops and a switch holds VBN on the IREF node, so the cells wake at the right bias. The wake bench gave 450 ns at tt, 465 ns at ss_cold and 495 ns at ff_hot. The bias draws 0.31 mA more, and analog power at tt rose from 8.789 to 9.614 mW (power bench, with the comparator's changes of the same revision).
+
+Bias mirror out of headroom at ss_cold
+--------------------------------------
+
+The first version of that mirror had a cascoded NMOS copy of IREF under a standard-threshold PMOS diode. At ss_cold the PMOS needed 1.35 V of VSG at 2 uA/um, the copy sat in triode, and VBN came out 18 mV below the IREF node (operating point of the bias alone), 37 mV below once the cells loaded it (mismatch bench), with 2.87 uA a unit instead of 3.9 uA. The mirror is now low-threshold PMOS at L = 4 um, which leaves the copy's cascode 0.24 V at ss_cold. VBN lies within 0.5 mV (tt), 1.2 mV (ss_cold) and 2.1 mV (ff_hot) of the IREF node in the same operating point. At L = 2 um the mirror's PMOS spread the full-scale current against IREF by 0.78% over 30 samples at ss_cold (mismatch bench), and at L = 4 um by 0.43%.
+
+Bias resting at zero current
+----------------------------
+
+With the mirror in place, the array bench at ss_cold started from an operating point with every cell off, reached by gmin stepping, and the output drifted for tens of nanoseconds, so the record never settled. The VCASN branch took its gate from VBN, and the new VBN diode's cascode takes VCASN, so the pair could rest at zero. The VCASN branch now copies the IREF node instead, and the same bench settled in 2.435 ns.
+
+Mismatch of devices written with m
+----------------------------------
+
+The kit divides a device's mismatch by the square root of l, w and mult. A device written with m alone draws one unit's spread for all its fingers. The first mirror's devices had m without mult, and the mean fine unit current for a fixed IREF spread by 1.41% over 30 samples at tt, against 0.13% with the first bias (mismatch bench). Every bias device whose m stands for separate fingers now carries mult equal to m, as the MSB cells already did.
+
+Preset check out of step with the sampling frame
+------------------------------------------------
+
+The first loop bench shortened the reset and the idle phase, and the presets then began two periods into the logic's sampling frame. The logic sampled the opposite code in every block, and the check read 15 decisions of the wrong sign (loop bench at tt). The idle phase is again a whole number of frames, and the post script now requires each block's sampled code to be the block's first code.
+
+Unused switch gate contact below minimum metal area
+---------------------------------------------------
+
+The first drawn core failed DRC with 30 first-metal area errors in KLayout (m1.6) and 90 in Magic (met1.6), all at the switches. The kit's generator draws a gate contact at both ends of a single-finger device, and the unused lower one holds 0.067 um2 of metal 1 against the 0.083 um2 minimum. The layout script now widens that pad to 0.4 um, and both decks pass (``signoff run signoff/msb_core.toml --only drc,lvs``).
+
+Estimated wire loads in a drawn block
+-------------------------------------
+
+LVS refused ``circuits/msb_core.spice`` while it still held CWP and CWN, the 30 fF estimated wire loads, which have no drawn counterpart. They are removed, and the extracted netlist carries the drawn wiring instead, 2.0 pF over the core.
+
+Every finger extracted as a device
+----------------------------------
+
+Magic extracts each finger of a multi-finger generator device as a transistor of its own, and signoff does not merge parallel devices, so the drawn core came out with 1990 MOSFETs in place of the schematic's 60 (``signoff extract signoff/msb_core.toml msb_core``). The array bench at tt took 304.7 s of CPU against 59.9 s with the schematic core, and its operating point needed dynamic gmin stepping. The project now extracts the core itself. ``layout/extract.tcl`` runs Magic with the same settings, capacitance only, and ``layout/merge_fingers.py`` merges each cell's parallel fingers into one device with m and mult equal to the finger count and the junction areas summed, so mismatch scales as in the schematic. ``signoff/msb_core.toml`` names this netlist as the cell's ``extracted``, and signoff checks that it matches the schematic and holds Magic's capacitance. With 60 MOSFETs the array bench took 79.9 s and settled in 1.609 ns, with the schematic's swing to 1 uV.
+
+Unequal output buses
+--------------------
+
+In the first drawn core the two output buses ran side by side along the whole row. The lower bus, OUTN, lay next to the VCASN bus and over denser metal, and extraction gave 124.2 fF on OUTN against 112.7 fF on OUTP. The buses now exchange tracks at the centre of the row, with OUTN crossing on metal 4, so each runs half its length on each track. Extraction gives 119.3 fF on OUTP and 119.1 fF on OUTN.
+
+Loads too small for a 30-sample check
+-------------------------------------
+
+The kit gives a 20 x 21 um res_generic_po a sigma of 0.586%, 2.4% under the 0.6% budget, while a 30-sample estimate of a sigma is good to about 13%. The load on OUTP read 0.604% over 30 samples at every corner (mismatch bench), and at 22 x 23.1 um (0.532%) it read 0.642% at ss_cold, because the draws follow the netlist order and change whenever a device is added. Loads and string segments are now 26 x 27.3 um, a sigma of 0.450%, and the load read 0.543% at ss_cold.
+
+Bias chain at the fine units' budget
+------------------------------------
+
+The mismatch bench's figure for the bias is the mean fine unit current for a fixed IREF. With the VBN mirror it spreads by the mirror's PMOS and NMOS as well as by the 16 diode units. It scales the cells, the fine section and the replica alike, so it moves the full-scale swing and not the calibrated linearity, and its row holds it to the units' budget of 0.75%. It read 0.43% at ss_cold.
+
+Comparator decisions under loosened tolerances
+----------------------------------------------
+
+The first loop bench ran with chgtol at 1e-13, as the top bench does, and at tt every decision of the preset check had the wrong sign (15 of 16), although the comparator's input was 2 mV on the right side and its preamplifier's output 30 mV. The StrongARM latch's nodes hold a few femtocoulombs, far under that charge tolerance, so the step control let the regeneration pass in three time points, 85 to 160 ps apart, and the integration error reversed it. The same comparator, driven alone by the recorded inputs, decided right. The loop and preset benches keep the default tolerances, which put a time point every 50 ps through the regeneration, and the decision was right (a 245 ns deck of the same stimulus at tt). The top, wake and power benches judge no decision, so they keep the loosened tolerances.
+
+Driver latches and the bias at the start of the whole-circuit benches
+---------------------------------------------------------------------
+
+The shortened top bench read a ramp INL of 106 LSB at ss_cold. In the operating point every slave latch of the drivers sat balanced at 0.78 V, both switch gates of each cell were low and no cell conducted, so the first clock edge woke the array like a power-down release, 30 ns before the ramp. The old top bench had hidden this behind its long idle phase. A .nodeset on the slave latches, as the array bench has, did not hold, because the operating point needed gmin stepping and the result came out the same. The top, loop and preset benches now hold the slave latches at the starting code with .ic, which acts through the whole operating point, and the top bench at ss_cold read 0.0203 LSB of INL. PD also comes from an analog source, since a bridge's output is undefined in the operating point.

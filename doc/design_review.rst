@@ -21,7 +21,7 @@ First review of the plan
    * - Rounding residuals at the end levels, a fine-to-reference gain sawtooth and the string's own mismatch took calibrated INL past 1 LSB on 10% to 66% of seeds.
      - Fatal
      - Dithered correction in normal operation with INL on each code's mean output, fine, replica and diode units at 0.75% current sigma, loads and string segments of one geometry of at least 20 x 21 um.
-     - Model row ``inl_cal`` at ss_cold over 200 seeds (*not built*). Unit and segment Monte Carlo benches (*not built*).
+     - Model row ``inl_cal`` at ss_cold over 200 seeds (*not built*). ``mismatch`` bench, rows ``unit_match``, ``load_match`` and ``segment_match``.
    * - 320 flip-flops and 1500 gates at ff_100C_1v95 leak about 10.7 uA, above the whole 10 uA power-down limit.
      - Fatal
      - Coefficients in resettable latches with a clock gate a word, AND-OR read trees, at most 70 flip-flops outside the coefficient file.
@@ -29,15 +29,15 @@ First review of the plan
    * - The one-cycle read, round and subtract path took 5.0 to 7.9 ns at ss_n40C_1v60 against a 5 ns period.
      - Serious
      - A register after the coefficient read, so the output lags D by three periods and SAMPLE moves with it.
-     - Flow rows ``slack_slow`` and ``slack_fast`` (*not built*). The ``top`` bench runs the three-stage pipeline at every corner.
+     - Flow rows ``slack_slow`` and ``slack_fast`` (*not built*). The ``top`` and ``loop`` benches run the three-stage pipeline at every corner.
    * - Opening the IREF path in power-down let the bench source charge the pin to volts, which then dumped onto VBN at wake-up.
      - Serious
      - IREF keeps flowing in its diode in power-down.
      - ``wake`` bench, which also prints the IREF pin's highest voltage in power-down.
    * - A ramp from reset moves no coefficient, so an inverted DEC, swapped reference lines or a tap tree numbered from the wrong end all passed every transistor bench.
      - Serious
-     - The ``top`` bench first idles at D = 512 with CAL_EN = 1 for 64 decisions and fails unless DEC takes both values in the last 16.
-     - ``top`` bench at every corner. A planted fault that swaps VREFP and VREFN (*not built*).
+     - A whole-circuit bench first idles at D = 512 with CAL_EN = 1 for 64 decisions and fails unless DEC takes both values in the last 16.
+     - ``loop`` bench at every corner, row ``loop_sign``. The planted fault ``swapped_reference_lines``, caught by the ``sense`` bench.
 
 Second review of the plan
 -------------------------
@@ -61,8 +61,42 @@ Second review of the plan
    * - At D = 512 both reference lines come from tap 32, so swapped reference lines or a SAMPLE pulse one period off still let DEC toggle.
      - Serious
      - Checks at D = 64 and 960 in the sampled period, with the opposite code in the other three and every coefficient preset to -8 and then +8 LSB through a test hook of the co-simulation wrapper. DEC must be 1 and then 0.
-     - ``top`` bench at every corner, ahead of the ramp.
+     - ``loop`` bench at every corner, row ``loop_sign``.
    * - Until the cell currents return after power-down, the comparator sees only its offset, and about 30 wrong updates a wake-up build up in the retained coefficients.
      - Serious
      - Updates are blocked from the asynchronous assertion of PD until 512 clocks after it falls.
      - Logic developer testbench (``make -C logic check``). Logic bench waking at D = 512 with DEC stuck (*not built*).
+
+Review of the first cut
+-----------------------
+
+The first cut converted at every corner on nominal schematics. Its review found the cases below. Each names the run that covers it in ``signoff run signoff/sylca.toml`` or ``signoff run signoff/msb_core.toml``, which CI runs whole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A clean-clone CI run on 8 cores timed out the top and wake benches at all three corners after 40 minutes, and a machine of this kind may have 2 cores.
+     - Fatal
+     - The loop checks have their own bench, the top bench holds only the ramp and the step, the co-simulation's precision is 1 ns, the absolute tolerances are loosened, the wake bench runs without the co-simulation and with 10 ns of power-down, and the array bench's step limit is 25 ps. The README states the measured CPU time of the whole run.
+     - Every bench of ``signoff/sylca.toml`` runs with signoff's default 30-minute limit. The CPU time is printed at the end of ``.ci/run``.
+   * - The preset check judged only the last two decisions of each block, which hid wrong first decisions after a full-range tap change at ss_cold.
+     - Serious
+     - The loop bench judges every decision of every block and requires each block to sample its own first code. The sense path was mended at its cause (top-plate switches, preamplifier recovery, the reference's common mode).
+     - ``loop`` bench, row ``loop_sign`` at every corner. ``sense`` bench, row ``sense_errors`` at every corner, with the planted fault ``swapped_reference_lines``.
+   * - ``make check`` in a fresh clone stopped at once, because pytest was installed only by ``.ci/run``.
+     - Minor
+     - The Makefile builds its own Python environment from ``requirements.txt`` and puts it first on the PATH, so ``make top`` and ``make check`` work from a fresh clone. ``.ci/run`` calls ``make check``.
+     - ``.ci/run`` on a clean clone.
+   * - Wake-up took 1730 ns of 2000 and power-down current was 9.205 uA of 10, margins of 13% and 8%.
+     - Serious
+     - VBN is driven while awake by a 64-unit diode at four times IREF, and held on the IREF node in power-down. The reference's address buffers and the comparator's gates use high-threshold PMOS.
+     - ``wake`` bench at every corner (row ``wake``), ``pd`` bench at ff_hot (row ``pd_current``), and both at the crossings of ``make crossings``.
+   * - The spreads that calibration relies on had no bench, and the correction range rested on the plan's estimates.
+     - Serious
+     - A Monte Carlo bench reads units, cells, bias, replica, loads and segments in one operating point, 30 samples a corner.
+     - ``mismatch`` bench, rows ``unit_match``, ``cell_match``, ``bias_match``, ``replica_match``, ``load_match`` and ``segment_match``.

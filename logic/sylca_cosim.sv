@@ -1,8 +1,8 @@
 // Co-simulation wrapper
 // ngspice may reject an analog step after the logic has run ahead, and the
 // Icarus shim calls any step-back longer than one precision tick an error.
-// Keep the precision at 100 ps, and the decks' time step at or below it.
-`timescale 1ns / 100ps
+// Keep the precision at 1 ns, and the decks' time step at or below it.
+`timescale 1ns / 1ns
 
 module sylca_cosim (
     input  logic [16:0] pins_in,
@@ -43,7 +43,10 @@ module sylca_cosim (
 
     // Delay the outputs by the logic's clock insertion and clock-to-output time.
     // The drivers' latches close about 0.7 ns after the CLK pin's edge, so
-    // outputs that moved sooner would be caught a period early.
-    assign #1.5 pins_out = {REF_A, COMP_CLK, SAMPLE, F, T};
+    // outputs that moved sooner would be caught a period early. Icarus takes
+    // each input at the whole nanosecond before it, and the benches' clock
+    // edges lie half way between, so the outputs reach the pins 1.5 ns after
+    // the CLK pin's edge.
+    assign #2 pins_out = {REF_A, COMP_CLK, SAMPLE, F, T};
 
 endmodule

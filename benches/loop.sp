@@ -1,0 +1,19 @@
+Sylca whole circuit: calibration loop at D = 512
+.include $ROOT/benches/harness.spice
+.include $ROOT/benches/start_512.spice
+.model stimulus d_source input_file="$ROOT/build/benches/loop_stimulus.txt"
+
+.control
+set num_threads=1
+* XSPICE cuts trtol to 1, which nearly doubles the time points of this deck;
+* the digital edges here come through bridges with 100 ps edges, so keep the default
+option xtrtol=7
+option klu
+* Keep the default tolerances here. With chgtol at 1e-13 the comparator's latch
+* regenerated across three time points and decided against a 2 mV input.
+save v(clk) v(rst_n) v(cal_en) v(preset) v(preset_sign) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(xdut.comp_clk) v(xdut.dec) v(outp) v(outn)
+tran 1n 1325n
+wrdata loop.txt v(clk) v(rst_n) v(cal_en) v(preset) v(preset_sign) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(xdut.comp_clk) v(xdut.dec) v(outp) v(outn)
+rusage all
+.endc
+.end
