@@ -8,7 +8,9 @@ import measure  # noqa: E402
 
 LSB_DIFF = 0.4 / 1024
 LATCH_EDGE = 5
-STEP_LEVEL = 0.18
+# Lowest level on either side that counts as a full-scale step, 60% of the
+# nominal 0.2 V, since the loads are on-chip poly and move with the corner
+STEP_LEVEL = 0.12
 
 
 def main():

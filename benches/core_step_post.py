@@ -10,7 +10,9 @@ import measure  # noqa: E402
 
 CELLS = 15
 UNITS = 64
-STEP_LEVEL = 0.15
+# Lowest level on either side that counts as a full-scale step, 60% of the
+# nominal 0.2 V, since the loads are on-chip poly and move with the corner
+STEP_LEVEL = 0.12
 
 
 def main():

@@ -36,32 +36,50 @@ def run(config, bench, corner):
         command += ["--samples", "0"]
     print(f"crossings: {' '.join(command)}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
-    (OUT / f"{bench}_{corner}.log").write_text(result.stdout + result.stderr)
-    figures = re.search(rf"^{bench} {corner}[^:]*: (.*)$", result.stdout, re.MULTILINE)
-    rows = re.findall(r"^row (\w+), ([^:]+): (.*)$", result.stdout, re.MULTILINE)
-    if result.returncode or not figures:
-        return bench, corner, "run failed", "fail"
+    (OUT / f"{bench}_{corner}.log").write_text(result.stdout + result.stderr + f"\nexit {result.returncode}\n")
+
+
+def verdict(bench, corner):
+    """Figures and verdict of one run, read from its log."""
+    log = OUT / f"{bench}_{corner}.log"
+    if not log.exists():
+        return "not run", "fail: no log"
+    text = log.read_text()
+    figures = re.search(rf"^{bench} {corner}[^:]*: (.*)$", text, re.MULTILINE)
+    rows = re.findall(r"^row (\w+), ([^:]+): (.*)$", text, re.MULTILINE)
+    if not figures:
+        return "run failed", "fail: no figures, see " + str(log)
+    if not rows and bench == "comp_offset" and "\nexit 0\n" in text:
+        return figures.group(1), "ran: nominal sample, the row judges 30 samples"
     if not rows:
-        return bench, corner, figures.group(1), "fail: no row was judged"
+        return figures.group(1), "fail: no row was judged"
     verdicts = [f"{name} {status}" for name, status, _ in rows]
     failed = any(not status.startswith("met") for _, status, _ in rows)
-    return bench, corner, figures.group(1), ("fail: " if failed else "pass: ") + "; ".join(verdicts)
+    return figures.group(1), ("fail: " if failed else "pass: ") + "; ".join(verdicts)
 
 
-def main():
+def main(selected):
     OUT.mkdir(parents=True, exist_ok=True)
     configs = {config: configuration(config) for config, _, _ in BENCHES}
-    jobs = [(configs[config], bench, corner) for config, bench, _ in BENCHES for corner in CORNERS]
+    jobs = [(configs[config], bench, corner) for config, bench, _ in BENCHES
+            for corner in CORNERS if not selected or bench in selected]
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(lambda job: run(*job), jobs))
+        list(pool.map(lambda job: run(*job), jobs))
+
+    # Tabulate every log present
     table = ["| Bench | Crossing | Figures | Verdict |", "|---|---|---|---|"]
-    table += [f"| {bench} | {corner} | {figures} | {verdict} |" for bench, corner, figures, verdict in results]
+    failed = False
+    for _, bench, _ in BENCHES:
+        for corner in CORNERS:
+            figures, result = verdict(bench, corner)
+            failed |= result.startswith("fail")
+            table.append(f"| {bench} | {corner} | {figures} | {result} |")
     (OUT / "table.md").write_text("\n".join(table) + "\n")
     print("\n".join(table))
-    if any(verdict.startswith("fail") for *_, verdict in results):
+    if failed:
         print("crossings: some benches failed or missed a row; see build/crossings/*.log")
         sys.exit(1)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

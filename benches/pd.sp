@@ -53,6 +53,34 @@ Ra3 a3 0 1k
 Ra4 a4 0 1k
 Ra5 a5 0 1k
 
+* Hold every driver's slave latch and the comparator's set-reset latch in a settled
+* state through the operating point. A latch left balanced there draws crowbar
+* current, and at ss corners the comparator's took a microsecond to resolve and read
+* as 10 uA in the averaging window.
+.ic v(xdut.xsense.xcomp.hold)=0 v(xdut.xsense.xcomp.holdb)=1.6
+.ic v(xdut.xarray.xdt0.sp)=0 v(xdut.xarray.xdt0.sn)=1.6
+.ic v(xdut.xarray.xdt1.sp)=0 v(xdut.xarray.xdt1.sn)=1.6
+.ic v(xdut.xarray.xdt2.sp)=0 v(xdut.xarray.xdt2.sn)=1.6
+.ic v(xdut.xarray.xdt3.sp)=0 v(xdut.xarray.xdt3.sn)=1.6
+.ic v(xdut.xarray.xdt4.sp)=0 v(xdut.xarray.xdt4.sn)=1.6
+.ic v(xdut.xarray.xdt5.sp)=0 v(xdut.xarray.xdt5.sn)=1.6
+.ic v(xdut.xarray.xdt6.sp)=0 v(xdut.xarray.xdt6.sn)=1.6
+.ic v(xdut.xarray.xdt7.sp)=0 v(xdut.xarray.xdt7.sn)=1.6
+.ic v(xdut.xarray.xdt8.sp)=0 v(xdut.xarray.xdt8.sn)=1.6
+.ic v(xdut.xarray.xdt9.sp)=0 v(xdut.xarray.xdt9.sn)=1.6
+.ic v(xdut.xarray.xdt10.sp)=0 v(xdut.xarray.xdt10.sn)=1.6
+.ic v(xdut.xarray.xdt11.sp)=0 v(xdut.xarray.xdt11.sn)=1.6
+.ic v(xdut.xarray.xdt12.sp)=0 v(xdut.xarray.xdt12.sn)=1.6
+.ic v(xdut.xarray.xdt13.sp)=0 v(xdut.xarray.xdt13.sn)=1.6
+.ic v(xdut.xarray.xdt14.sp)=0 v(xdut.xarray.xdt14.sn)=1.6
+.ic v(xdut.xarray.xdf0.sp)=0 v(xdut.xarray.xdf0.sn)=1.6
+.ic v(xdut.xarray.xdf1.sp)=0 v(xdut.xarray.xdf1.sn)=1.6
+.ic v(xdut.xarray.xdf2.sp)=0 v(xdut.xarray.xdf2.sn)=1.6
+.ic v(xdut.xarray.xdf3.sp)=0 v(xdut.xarray.xdf3.sn)=1.6
+.ic v(xdut.xarray.xdf4.sp)=0 v(xdut.xarray.xdf4.sn)=1.6
+.ic v(xdut.xarray.xdf5.sp)=0 v(xdut.xarray.xdf5.sn)=1.6
+.ic v(xdut.xarray.xdf6.sp)=0 v(xdut.xarray.xdf6.sn)=1.6
+
 .control
 set num_threads=1
 save i(VDDA) v(iref)

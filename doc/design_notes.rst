@@ -165,3 +165,8 @@ Driver latches and the bias at the start of the whole-circuit benches
 ---------------------------------------------------------------------
 
 The shortened top bench read a ramp INL of 106 LSB at ss_cold. In the operating point every slave latch of the drivers sat balanced at 0.78 V, both switch gates of each cell were low and no cell conducted, so the first clock edge woke the array like a power-down release, 30 ns before the ramp. The old top bench had hidden this behind its long idle phase. A .nodeset on the slave latches, as the array bench has, did not hold, because the operating point needed gmin stepping and the result came out the same. The top, loop and preset benches now hold the slave latches at the starting code with .ic, which acts through the whole operating point, and the top bench at ss_cold read 0.0203 LSB of INL. PD also comes from an analog source, since a bridge's output is undefined in the operating point.
+
+Step check of the array benches at low resistance
+-------------------------------------------------
+
+At the crossings ff_cold and ss_cold_rlow the array and core benches failed in their post scripts, which required each side of the full-scale step to pass 0.18 V and 0.15 V. With the loads' poly low the output swings about 0.16 V a side. The check only guards against a stimulus that did not step, so it is now 0.12 V, and both benches pass there (``make crossings``). The two failures at the crossings that are not mended, in the sense bench and the pd bench, are described in ``doc/crossings.rst`` and listed in ``signoff/pending``.

@@ -1,0 +1,98 @@
+Crossed corners
+===============
+
+The locked corners pair slow transistors with low supply and cold, and fast transistors with high supply and heat. ``make crossings`` runs each block's shortest bench once at the crossings that the specification's ranges also allow, outside CI, and writes ``build/crossings/table.md``. The passives follow the transistors (high with ss, low with ff) except in the last two crossings, which put them against the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - ff_hot_low
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+   * - ss_cold_high
+     - ss
+     - 1.98 V
+     - -40 C
+     - high
+   * - ss_cold_rlow
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ff_hot_rhigh
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+
+Results
+-------
+
+All figures come from ``make crossings`` on revision f48a5ae of the schematics with the extracted MSB core, with the array and core benches rerun after their post scripts' step check was lowered from 0.18 V and 0.15 V to 0.12 V, and the pd bench rerun at ss_cold_high with its latches held in the operating point. Each row is judged against its limit from the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 40 30
+
+   * - Bench
+     - Crossing
+     - Figure
+     - Verdict
+   * - array_step
+     - ss_hot, ff_hot_low, ff_cold, ss_cold_high, ss_cold_rlow, ff_hot_rhigh
+     - settle_ns = 2.406, 2.817, 1.344, 1.551, 2.195, 1.48
+     - pass (at most 4 ns)
+   * - core_step
+     - the same six
+     - settle_ns = 1.288, 1.054, 0.909, 0.929, 1.118, 0.914
+     - pass (at most 4 ns)
+   * - wake
+     - the same six
+     - wake_ns = 460, 235, 415, 425, 470, 490
+     - pass (at most 2000 ns; the worst is 24.5% of it)
+   * - sense
+     - ff_hot_low, ff_cold, ss_cold_high, ss_cold_rlow
+     - sense_errors = 0, smallest input 95, 168, 387 and 130 uV
+     - pass
+   * - sense
+     - ss_hot, ff_hot_rhigh
+     - sense_errors = 2 of 8 decisions at each
+     - **fail**, listed in ``signoff/pending``
+   * - comp_offset
+     - the same six, nominal sample
+     - vos_mv = -0.0586 or +0.0586
+     - ran; the row judges 30 samples at the locked corners
+   * - pd
+     - ff_hot_low, ff_cold, ss_cold_rlow, ff_hot_rhigh
+     - ipd_ua = 7.515, 7.155, 7.578, 7.865
+     - pass (at most 10 uA; the row itself is at ff_hot)
+   * - pd
+     - ss_hot, ss_cold_high
+     - ipd_ua = 15.88, 17.76
+     - **fail**, listed in ``signoff/pending``
+
+Failures
+--------
+
+The first array and core runs at ff_cold and ss_cold_rlow failed in their post scripts, which required each side of a full-scale step to pass 0.18 V (array) or 0.15 V (core). With resistors low and the supply high the full-scale output is about 0.16 V a side, because the loads are on-chip poly. The check is a guard against a stimulus that did not step, not a limit, and it is now 0.12 V, where both benches pass.
+
+The sense bench read two wrong decisions of eight at ss_hot and ff_hot_rhigh, both hot with the passives high. The inputs of the two wrong decisions lay 342 and 335 uV on the right side at the strobe (ss_hot), so the comparator decided against a settled input. The same bench with the comparator clock one period later, in a scratch copy, read no wrong decision at either crossing. That points to the preamplifier's recovery from the kick at the start of each track, which is slower with higher load resistance. It is not mended yet.
+
+The pd bench at ss_hot and ss_cold_high read 15.88 and 17.76 uA. The supply current at ss_cold_high starts at 617 uA in the operating point and falls to about 10 uA over 1 us, so the averaging window from 1.5 to 2 us reads a transient. Holding the drivers' and the comparator's latches in a settled state through the operating point did not change it, and the element that carries the current was not found in these runs. The pd row's own corner, ff_hot, reads 7.86 uA.
