@@ -54,29 +54,30 @@ RF6 up f6 200
 
 * Start every driver's slave latch in the state of code 0. Without this the operating point can
 * leave a latch balanced with both switches off, and the cells' first turn-on then kicks VBN
-* by about 0.1 V, which takes microseconds to recover.
-.nodeset v(xarray.xdt0.sp)=0 v(xarray.xdt0.sn)=1.6
-.nodeset v(xarray.xdt1.sp)=0 v(xarray.xdt1.sn)=1.6
-.nodeset v(xarray.xdt2.sp)=0 v(xarray.xdt2.sn)=1.6
-.nodeset v(xarray.xdt3.sp)=0 v(xarray.xdt3.sn)=1.6
-.nodeset v(xarray.xdt4.sp)=0 v(xarray.xdt4.sn)=1.6
-.nodeset v(xarray.xdt5.sp)=0 v(xarray.xdt5.sn)=1.6
-.nodeset v(xarray.xdt6.sp)=0 v(xarray.xdt6.sn)=1.6
-.nodeset v(xarray.xdt7.sp)=0 v(xarray.xdt7.sn)=1.6
-.nodeset v(xarray.xdt8.sp)=0 v(xarray.xdt8.sn)=1.6
-.nodeset v(xarray.xdt9.sp)=0 v(xarray.xdt9.sn)=1.6
-.nodeset v(xarray.xdt10.sp)=0 v(xarray.xdt10.sn)=1.6
-.nodeset v(xarray.xdt11.sp)=0 v(xarray.xdt11.sn)=1.6
-.nodeset v(xarray.xdt12.sp)=0 v(xarray.xdt12.sn)=1.6
-.nodeset v(xarray.xdt13.sp)=0 v(xarray.xdt13.sn)=1.6
-.nodeset v(xarray.xdt14.sp)=0 v(xarray.xdt14.sn)=1.6
-.nodeset v(xarray.xdf0.sp)=0 v(xarray.xdf0.sn)=1.6
-.nodeset v(xarray.xdf1.sp)=0 v(xarray.xdf1.sn)=1.6
-.nodeset v(xarray.xdf2.sp)=0 v(xarray.xdf2.sn)=1.6
-.nodeset v(xarray.xdf3.sp)=0 v(xarray.xdf3.sn)=1.6
-.nodeset v(xarray.xdf4.sp)=0 v(xarray.xdf4.sn)=1.6
-.nodeset v(xarray.xdf5.sp)=1.6 v(xarray.xdf5.sn)=0
-.nodeset v(xarray.xdf6.sp)=0 v(xarray.xdf6.sn)=1.6
+* by about 0.1 V, which takes microseconds to recover. .ic holds the nodes through the whole
+* operating point, where a .nodeset was lost in gmin stepping with the extracted core.
+.ic v(xarray.xdt0.sp)=0 v(xarray.xdt0.sn)=1.6
+.ic v(xarray.xdt1.sp)=0 v(xarray.xdt1.sn)=1.6
+.ic v(xarray.xdt2.sp)=0 v(xarray.xdt2.sn)=1.6
+.ic v(xarray.xdt3.sp)=0 v(xarray.xdt3.sn)=1.6
+.ic v(xarray.xdt4.sp)=0 v(xarray.xdt4.sn)=1.6
+.ic v(xarray.xdt5.sp)=0 v(xarray.xdt5.sn)=1.6
+.ic v(xarray.xdt6.sp)=0 v(xarray.xdt6.sn)=1.6
+.ic v(xarray.xdt7.sp)=0 v(xarray.xdt7.sn)=1.6
+.ic v(xarray.xdt8.sp)=0 v(xarray.xdt8.sn)=1.6
+.ic v(xarray.xdt9.sp)=0 v(xarray.xdt9.sn)=1.6
+.ic v(xarray.xdt10.sp)=0 v(xarray.xdt10.sn)=1.6
+.ic v(xarray.xdt11.sp)=0 v(xarray.xdt11.sn)=1.6
+.ic v(xarray.xdt12.sp)=0 v(xarray.xdt12.sn)=1.6
+.ic v(xarray.xdt13.sp)=0 v(xarray.xdt13.sn)=1.6
+.ic v(xarray.xdt14.sp)=0 v(xarray.xdt14.sn)=1.6
+.ic v(xarray.xdf0.sp)=0 v(xarray.xdf0.sn)=1.6
+.ic v(xarray.xdf1.sp)=0 v(xarray.xdf1.sn)=1.6
+.ic v(xarray.xdf2.sp)=0 v(xarray.xdf2.sn)=1.6
+.ic v(xarray.xdf3.sp)=0 v(xarray.xdf3.sn)=1.6
+.ic v(xarray.xdf4.sp)=0 v(xarray.xdf4.sn)=1.6
+.ic v(xarray.xdf5.sp)=1.6 v(xarray.xdf5.sn)=0
+.ic v(xarray.xdf6.sp)=0 v(xarray.xdf6.sn)=1.6
 
 .options reltol=1e-4
 .control

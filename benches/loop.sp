@@ -12,7 +12,7 @@ option klu
 * Keep the default tolerances here. With chgtol at 1e-13 the comparator's latch
 * regenerated across three time points and decided against a 2 mV input.
 save v(clk) v(rst_n) v(cal_en) v(preset) v(preset_sign) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(xdut.comp_clk) v(xdut.dec) v(outp) v(outn)
-tran 1n 1325n
+tran 1n 1305n
 wrdata loop.txt v(clk) v(rst_n) v(cal_en) v(preset) v(preset_sign) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(xdut.comp_clk) v(xdut.dec) v(outp) v(outn)
 rusage all
 .endc
