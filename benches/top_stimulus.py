@@ -9,7 +9,7 @@ RESET_CYCLES = 2
 LOOP_DECISIONS = 64
 LOOP_LATENCY = 6
 # Codes registered 4k periods after reset releases are the sampled ones, so
-# the lead-in before the presets is a whole number of frames
+# the periods ahead of the presets make a whole number of frames
 PRESET_LEAD = 4
 CHECK_FRAMES = 4
 RAMP_POINTS = 128

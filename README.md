@@ -24,23 +24,56 @@ Sylca is a 10-bit, 200 MS/s current-steering transmit DAC hard macro for the I/Q
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/sylca.toml` on the schematics (the sign-off run of `make check`, clean-clone run of `bash .ci/run` on revision b8e2b86, 2026-12-19). Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). No layout is drawn yet, so nothing here is from an extracted netlist.
+All figures below come from the clean-clone run of `bash .ci/run` on revision 54d95e6 (2026-12-20, 19.7 minutes on 8 cores, 107.7 CPU-minutes, exit 0 with SIGNOFF OPEN), which runs `signoff run` on `signoff/msb_core.toml` and `signoff/sylca.toml`. Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The MSB core is drawn, and every bench that holds it (array_step, wake, pd, power, top, loop, preset) simulates its extracted netlist, capacitance only. The other blocks are schematics with estimated wire loads.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| Ramp INL, whole circuit with the logic in the loop | at most 1.0 LSB | 0.0216 LSB | tt | transistors |
-| Ramp DNL of an 8-code step, whole circuit | at most 1.0 LSB | 0.0503 LSB (from 0.0095 to 0.0503) | all three | transistors |
-| Full-scale step settling to 0.5 LSB, array | at most 4 ns | 2.464 ns (from 1.4 to 2.464) | all three | transistors, schematic core |
-| Wake-up to 1 LSB after PD falls | at most 2 us | 1730 ns (from 1525 to 1730) | all three | transistors |
-| Power-down current with the logic's leakage | at most 10 uA | 9.205 uA (analog 2.052 uA, logic 1.15 x 6.22 uA) | ff_hot | transistors and OpenSTA |
-| Analog power at 200 MS/s | at most 24 mW | 8.789 mW | tt | transistors |
-| Comparator offset sigma, 30 mismatch samples | at most 2 mV | 1.345 mV (from 1.235 to 1.345) | all three | transistors |
+| Ramp INL, whole circuit with the logic in the loop | at most 1.0 LSB | 0.006 LSB | tt | transistors, extracted core |
+| Ramp DNL of an 8-code step, whole circuit | at most 1.0 LSB | 0.0302 LSB (from 0.005 to 0.0302) | all three | transistors, extracted core |
+| Full-scale step settling to 0.5 LSB, array | at most 4 ns | 2.307 ns (from 1.333 to 2.307) | all three | transistors, extracted core |
+| Full-scale step settling to 0.5 LSB, core alone | at most 4 ns | 1.14 ns (from 0.903 to 1.14) | all three | extracted core |
+| Wake-up to 1 LSB after PD falls | at most 2 us | 485 ns (from 435 to 485) | all three | transistors, extracted core |
+| Power-down current with the logic's leakage | at most 10 uA | 7.86 uA (analog 0.707 uA, logic 1.15 x 6.22 uA) | ff_hot | transistors and OpenSTA |
+| Analog power at 200 MS/s | at most 24 mW | 9.489 mW | tt | transistors, extracted core |
+| Comparator offset sigma, 30 mismatch samples | at most 2 mV | 1.396 mV (from 1.200 to 1.396) | all three | transistors |
 | Calibrated INL, SFDR, convergence, model agreement | see the specification | not built yet | | model |
 | Logic bench, reset test, flow | see the specification | not built yet | | logic |
 
-The top bench also checks the calibration loop's sign on transistors. It idles at D = 512 with calibration on and fails unless DEC takes both values in the last 16 of 64 decisions. It then presets every coefficient to -8 LSB and then +8 LSB, samples D = 64 and then D = 960 with the opposite code in the other three periods, and fails unless DEC is 1 and then 0. The open items are listed in `signoff/pending`, which `make check` prints.
+The project's own rows hold these checks at all three corners, each met with 0 in that run:
 
-Note these weak points of this revision. The power-down current has 0.8 uA of margin, and most of it is the logic's leakage (6.22 uA by OpenSTA at ff_100C_1v95 against a 5.65 uA budget). Wake-up takes 1.5 to 1.7 us against the plan's 1 us, because VBN carries about 100 pF of cell gate. At ss_cold the sense path needs more than 10 ns to settle after a full-range change of the reference tap, which is listed as open.
+| Row | What it checks | Bench |
+|---|---|---|
+| loop_sign | idle at D = 512 with calibration on from reset, DEC takes both values in decisions 49 to 64, so a loop of the wrong sign would run away | loop, whole circuit with the logic |
+| preset_sign | every coefficient preset to -8 and then +8 LSB, D = 64 and then 960 sampled with the opposite code in the other three periods, and every one of the 16 decisions has the right sign | preset, whole circuit with the logic |
+| sense_errors | eight full-range tap changes (taps 4 and 60) with the DAC 2 LSB above or below the reference, no wrong decision | sense, reference, S/H and comparator |
+
+The core row comes from `signoff run signoff/msb_core.toml` in the same CI run, which also passes DRC in KLayout and Magic and LVS in netgen, and ends in SIGNOFF PASS. The open items are listed in `signoff/pending`, which `make check` prints. Two of them are failures at the crossings of the supply, temperature and process ranges, which `make crossings` runs outside CI (see `doc/crossings.rst`): the sense bench reads two wrong decisions of eight when hot with the passives high, and the pd bench does not settle at the slow crossings. The remaining open items are the model, the agreement, the logic's bench, reset test and flow, and two planted faults.
+
+Note these weak points of this revision. The fine unit's spread reads 0.73% at ss_cold against 0.75%. After a full-range tap change at ss_cold a decision is still shifted by about +1.2 or -0.4 LSB at the DAC output, depending on the direction of the change, and the model must carry that shift. The loop bench keeps the default tolerances, because the comparator's latch needs them, and is the longest run of CI, 12.3 to 13.1 CPU-minutes at each corner.
+
+## Matching and correction range
+
+The mismatch bench reads every spread in one operating point, 30 fixed-seed samples at each corner (same CI run).
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| unit_match, fine unit sigma over mean, spread of 16 units a sample | at most 0.75% | 0.607% | 0.729% | 0.539% |
+| cell_match, MSB cell over 64 fine units | at most 1.07% | 0.070% | 0.083% | 0.062% |
+| bias_match, full-scale current against IREF | at most 0.75% | 0.340% | 0.428% | 0.291% |
+| replica_match, replica over 16 fine units | at most 0.20% | 0.141% | 0.169% | 0.125% |
+| load_match, output load | at most 0.60% | 0.543% | 0.543% | 0.543% |
+| segment_match, string segment, spread of 64 a sample | at most 0.60% | 0.445% | 0.445% | 0.445% |
+
+The coefficients saturate at plus and minus 32 LSB. The table below refers the comparator's offset to the DAC output through the S/H gain of the sense bench, and takes the static terms (loads, replica and string against the fine section, the sum of 15 MSB cells) from the coefficient that the mismatch bench computes at levels 0 and 15 in each sample, without the comparator.
+
+| Term | Sigma (LSB) | 3 sigma (LSB) | Source |
+|---|---|---|---|
+| Comparator offset, 1.396 mV over the S/H gain 0.519 and the 0.371 mV LSB (ff_hot) | 7.26 | 21.8 | comp_offset and sense rows |
+| Static error at level 0, mean +0.66 LSB (ff_hot) | 3.02 | 9.1 | mismatch bench |
+| Root sum of squares plus the mean | 7.86 | 24.3 of 32 |  |
+| Linear sum plus the mean |  | 31.6 of 32 |  |
+
+The worst corner is ff_hot, where the S/H gain is lowest. At tt the two totals are 20.3 and 27.2 LSB, and at ss_cold 18.3 and 24.8 LSB. The root sum of squares stays inside the plan's 26 LSB. The linear sum leaves 0.4 LSB at ff_hot, because the S/H gain is 0.52 to 0.57 rather than the plan's 0.8, and the comparator alone takes 21.8 LSB. Note that with m=64 and mult=64 the kit scales a cell's mismatch as 64 separate fingers, so the schematic and the extracted core give the MSB cells the spread of 64 units.
 
 ## Pins
 
@@ -56,27 +89,32 @@ Note these weak points of this revision. The power-down current has 0.8 uA of ma
 | IREF | input | 62.5 uA reference current, sunk by the bias diode (about 0.85 V at the pin, also in power-down) |
 | OUTP, OUTN | output | differential output across the on-chip 50 ohm loads, V(OUTP) - V(OUTN) = 0.391 mV x (D - 511.5) |
 
-The analog output follows D by three clock periods plus the drivers' delay (about 0.7 ns at tt, read off the top bench's output). In power-down the bias keeps IREF flowing and holds VBN, the cascode line goes to VSSA, the clocks stop, and the coefficients are kept. The output is back within 1 LSB within 2 us of PD falling. After PD falls, coefficient updates stay blocked for about 512 clocks while the cell currents return. With CAL_EN = 0 after a reset, every coefficient is zero and you measure the uncalibrated DAC.
+The analog output follows D by three clock periods plus the drivers' delay (about 0.7 ns at tt, read off the top bench's output). In power-down the bias keeps IREF flowing and holds VBN, the cascode line goes to VSSA, the clocks stop, and the coefficients are kept. The output is back within 1 LSB 435 to 485 ns after PD falls (wake bench, same run). While awake, VBN is driven by its own diode at four times IREF, which is why the wake-up is short. After PD falls, coefficient updates stay blocked for about 512 clocks while the cell currents return. With CAL_EN = 0 after a reset, every coefficient is zero and you measure the uncalibrated DAC.
 
 ## Blocks
 
 | Block | File | Design |
 |---|---|---|
-| bias | circuits/bias.spice | IREF into 16 fine units with cascodes; VCASN from a mirrored branch that switches off in power-down |
-| fine unit | circuits/fine_unit.spice | 2.4/6.5 um source (about 0.64% current sigma at ss_cold, estimated from gm/I; no Monte Carlo run yet) and a short cascode |
+| bias | circuits/bias.spice | IREF into 16 fine units with cascodes. While awake, VBN comes from a 64-unit diode fed with four times IREF through a low-threshold PMOS mirror, which restores VBN after wake-up four times faster. In power-down the mirror stops, a switch holds VBN on the IREF node, and VCASN goes to VSSA |
+| fine unit | circuits/fine_unit.spice | 2.4/6.5 um source and a short cascode |
 | fine_dac | circuits/fine_dac.spice | 127 separate fine units in 7 binary bits, one switch pair a bit |
-| msb_core | circuits/msb_core.spice | 15 cells of 64 fingers of the fine unit's geometry, in centre-out order |
+| msb_core | circuits/msb_core.spice, layout/msb_core.tcl | 15 cells of 64 fingers of the fine unit's geometry, in centre-out order; drawn, and simulated from its extracted netlist |
 | switch_driver | circuits/switch_driver.spice | master-slave latch, outputs crossing high at the switch gates (the dissertation's section 5.2.2) |
 | clock_tree | circuits/clock_tree.spice | gated root and four leaves for the 22 drivers |
-| loads | circuits/loads.spice | two 20 x 21 um res_generic_po resistors of 50 ohm nominal |
-| ref_dac | circuits/ref_dac.spice | 64 segments of the loads' geometry, a 16-unit replica, two PMOS tap trees |
+| loads | circuits/loads.spice | two 26 x 27.3 um res_generic_po resistors of 50.7 ohm at tt |
+| ref_dac | circuits/ref_dac.spice | 66 segments of the loads' geometry, two of them above tap 0 so the reference's common mode matches the DAC output's, a 16-unit replica, two PMOS tap trees |
 | sample_hold | circuits/sample_hold.spice | bottom-plate sampling on 200 fF MIM capacitors, CLK-timed hold (the dissertation's section 5.4) |
-| comparator | circuits/comparator.spice | two-stage resistor-loaded NMOS preamplifier, StrongARM latch, SR latch |
+| comparator | circuits/comparator.spice | two-stage resistor-loaded NMOS preamplifier at 20 uA a side, StrongARM latch, SR latch |
+| sense_path | circuits/sense_path.spice | wiring of ref_dac, sample_hold and comparator |
 | cal_logic | logic/*.sv | pipeline, dithered correction, sign-error LMS with a two-step gear, latch coefficient file |
+
+The drawn core is 470.1 x 71.0 um (33,376 um2). Each cell is a 30 um strip with its source in 16 rows of four fingers, its cascode in two rows of 32 and its switch pair on top, and the row has dummy fingers at both ends. The OUTP and OUTN buses exchange tracks at the centre of the row, which gives 119.3 and 119.1 fF. `make layout` writes build/gds/msb_core.gds and the project's extracted netlist, in which each cell's fingers are merged into one device with m and mult equal to their count. Magic extracts every finger separately (1990 MOSFETs), which made the array bench four times slower. `signoff/msb_core.toml` checks DRC in KLayout and Magic, LVS in netgen and the row core_settle on the extracted netlist.
+
+![MSB core layout](doc/msb_core_layout.png)
 
 ## Running it
 
-You need the tools of this machine's chip image on the PATH: ngspice 45 with its XSPICE code models and the Icarus co-simulation library, Icarus Verilog, Yosys, OpenSTA (`sta`), the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Python packages are listed in `requirements.txt`.
+You need the tools of this machine's chip image on the PATH: ngspice 45 with its XSPICE code models and the Icarus co-simulation library, Icarus Verilog, Yosys, OpenSTA (`sta`), Magic, netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The Makefile builds a Python environment in `build/venv` from `requirements.txt` and puts it first on the PATH, so the benches' post scripts and pytest find their packages.
 
 Run the whole circuit at the typical corner, which prints its figures:
 
@@ -84,13 +122,15 @@ Run the whole circuit at the typical corner, which prints its figures:
 make top
 ```
 
-Run the tests, which build everything from source, run pytest, then `signoff run` on every configuration in `signoff/`, and print the open items:
+Run the tests, which build everything from source (logic, stimuli, the drawn core and its extraction), run pytest, then `signoff run` on every configuration in `signoff/`, and print the open items:
 
 ```
 make check
 ```
 
-While you design, run one bench at one corner, for example `signoff sim signoff/sylca.toml array_step --corner tt`. Two developer decks stay outside the sign-off configuration, because no row reads them: `benches/sense_chain.sp` (reference, S/H and comparator at grid codes, with the S/H gain) and `benches/logic_smoke.sp` (the logic in co-simulation). `make -C logic check` runs the logic's own Icarus testbench, which pytest also runs.
+`.ci/run` calls `make check` and prints the CPU time of every process it waited for. The last clean-clone run on an 8-core machine of this kind took 19.7 minutes and 107.7 CPU-minutes. The longest single runs are the loop bench (12.3 to 13.1 CPU-minutes at each corner), the top bench (5.3 to 5.7) and the wake bench (5.1 to 5.4).
+
+While you design, run one bench at one corner, for example `signoff sim signoff/sylca.toml array_step --corner tt`. `make layout` writes the drawn core to `build/gds/msb_core.gds` and its extracted netlist to `build/layout/msb_core.spice`. `make crossings` runs each block's shortest bench at six crossings of the ranges, outside CI, and writes `build/crossings/table.md` (about 60 CPU-minutes). Two developer decks stay outside the sign-off configuration, because no row reads them: `benches/sense_chain.sp` (reference, S/H and comparator at grid codes) and `benches/logic_smoke.sp` (the logic in co-simulation). `make -C logic check` runs the logic's own Icarus testbench, which pytest also runs.
 
 `signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`, with its best figure and reason, and the check passes while that holds. `SIGNOFF FAIL` fails the check.
 
@@ -98,10 +138,11 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block, and the parents `array` and `sylca` |
-| benches/ | ngspice decks, their post scripts and the command benches |
+| circuits/ | one SPICE subcircuit a block, and the parents `array`, `sense_path` and `sylca` |
+| benches/ | ngspice decks, their post scripts, the command benches and the crossings run |
+| layout/ | the Magic Tcl script of the drawn core, its extraction and finger merge, and the plot script |
 | logic/ | the calibration logic in SystemVerilog, its d_cosim wrapper, synthesis and leakage scripts |
 | model/ | measurement code (and, later, the Python model) |
-| signoff/ | the configuration, the copy of the locked limits, and the open items |
-| tests/ | pytest |
-| doc/ | design review, design notes |
+| signoff/ | the configurations, the copies of the locked limits, and the open items |
+| tests/ | pytest, and the planted faults in tests/faults/ |
+| doc/ | design review, design notes, crossings, the core's layout plot |
