@@ -99,12 +99,12 @@ Whole-circuit benches past their time limit
 
 A clean-clone CI run on 8 cores ended with the wake and top benches unfinished at all three corners after 40 minutes. ``rusage all`` on 400 ns of the top deck at tt showed 7425 accepted and 989 rejected time points, 34810 Newton iterations and 262 s of the 335 s analysis in device load, about 7.5 ms a load for about 1550 MOSFETs. The time points cluster at the clock's two edges and the logic's output edges, about 46 a period, so the co-simulation's 100 ps step limit was not the main cost. With the wrapper's precision at 1 ns and the step limit at 1 ns, the same 400 ns took 14% less.
 
-The time now goes only where a check reads it. The loop checks have two benches of their own (``loop`` for the idle phase, ``preset`` for the preset coefficients), and the top bench holds only the ramp and the step after a two-period reset. The wrapper's precision is 1 ns. In the top, wake and power benches abstol, vntol and chgtol are loosened to 1e-10, 1e-5 and 1e-13, which cut a third of the time points on 150 ns of the top deck and moved the settled output by less than 1 uV. The loop and preset benches keep the default tolerances (next notes). The wake bench drives the logic's pins with the static levels of code 1023 and SAMPLE once in four periods, so it runs without the co-simulation, and power-down lasts 10 ns, which is enough because the operating point is solved in power-down. The array bench caps its step at 25 ps, not 5 ps, which took 70% less time and gave the same settling time within 1 ps (40 ns of the array deck at tt). On the working machine with other simulations beside them, ``signoff sim`` took 325 CPU-seconds for the top bench at tt, 286 for the wake bench at tt, 135 for the power bench and 74 for the array bench at ss_cold.
+The time now goes only where a check reads it. The loop checks have two benches of their own (``loop`` for the idle phase, ``preset`` for the preset coefficients), and the top bench holds only the ramp and the step after a two-period reset. The wrapper's precision is 1 ns. In the top, wake and power benches abstol, vntol and chgtol are loosened to 1e-10, 1e-5 and 1e-13, which cut a third of the time points on 150 ns of the top deck and moved the settled output by less than 1 uV. The loop and preset benches keep the default tolerances (next notes). The wake bench drives the logic's pins with the static levels of code 1023 and SAMPLE once in four periods, so it runs without the co-simulation, and power-down lasts 10 ns, which is enough because the operating point is solved in power-down. The array bench caps its step at 25 ps, not 5 ps, which took 70% less time and gave the same settling time within 1 ps (40 ns of the array deck at tt). In the clean-clone CI run of revision 54d95e6, on 8 cores with every core busy, each loop bench took 739 to 783 CPU-seconds, each top bench 317 to 339, each wake bench 307 to 326 and each preset bench 210 to 230, and the whole of ``.ci/run`` took 107.7 CPU-minutes and 19.7 minutes.
 
 Wake-up set by the IREF diode
 -----------------------------
 
-The vector-driven wake bench at tt, with the first bias, gave wake_ns = 1600. When PD falls, the cells' sources leave triode as VCASN rises, and the channel charge that they give up lifts VBN by about half an overdrive, which doubles the cell current. Only the IREF diode's gm, about 0.5 mS, restored VBN across about 100 pF of gate. VBN is now driven, while awake, by a diode of 64 units fed with four times IREF through a PMOS mirror, at the IREF diode's current density. In power-down the mirror stops and a switch holds VBN on the IREF node, so the cells wake at the right bias. The wake bench gave 450 ns at tt, 465 ns at ss_cold and 495 ns at ff_hot. The bias draws 0.31 mA more, and analog power at tt rose from 8.789 to 9.614 mW (power bench, with the comparator's changes of the same revision).
+The vector-driven wake bench at tt, with the first bias, gave wake_ns = 1600. When PD falls, the cells' sources leave triode as VCASN rises, and the channel charge that they give up lifts VBN by about half an overdrive, which doubles the cell current. Only the IREF diode's gm, about 0.5 mS, restored VBN across about 100 pF of gate. VBN is now driven, while awake, by a diode of 64 units fed with four times IREF through a PMOS mirror, at the IREF diode's current density. In power-down the mirror stops and a switch holds VBN on the IREF node, so the cells wake at the right bias. The wake bench gave 435 ns at tt, 485 ns at ss_cold and 470 ns at ff_hot in the clean-clone CI run of revision 54d95e6, and at most 490 ns at the six crossings of ``make crossings``. The bias draws 0.31 mA more, and analog power at tt rose from 8.789 to 9.614 mW (power bench, with the comparator's changes of the same revision).
 
 Bias mirror out of headroom at ss_cold
 --------------------------------------
