@@ -29,9 +29,11 @@ XSTPP M2 CKB SP VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.24 ad=0.24 p
 XSTNN MB CKI SN VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 XSTPN MB CKB SN VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 * Make the cross-coupled pair pull down harder than up, so SP and SN cross low.
-XSKPP SP SN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* The PMOS are 0.6 um long, because the kit's pfet_01v8_hvt at 0.42/0.5 um conducts
+* about 0.45 uA while off at the ss corners.
+XSKPP SP SN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.6 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XSKNP SP SN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XSKPN SN SP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSKPN SN SP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.6 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XSKNN SN SP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 
 * Buffer the latch outputs twice, so the slave's clock kick never reaches the switch gates.

@@ -45,7 +45,7 @@ The locked corners pair slow transistors with low supply and cold, and fast tran
 Results
 -------
 
-All figures come from ``make crossings`` on revision f48a5ae of the schematics with the extracted MSB core, with the array and core benches rerun after their post scripts' step check was lowered from 0.18 V and 0.15 V to 0.12 V, and the pd bench rerun at ss_cold_high with its latches held in the operating point. Each row is judged against its limit from the specification.
+All figures come from ``make crossings`` on revision f48a5ae of the schematics with the extracted MSB core, with the array and core benches rerun after their post scripts' step check was lowered from 0.18 V and 0.15 V to 0.12 V, and the pd bench rerun at ss_hot and ss_cold_high after the drivers' latch PMOS were lengthened (below). Each row is judged against its limit from the specification.
 
 .. list-table::
    :header-rows: 1
@@ -85,8 +85,8 @@ All figures come from ``make crossings`` on revision f48a5ae of the schematics w
      - pass (at most 10 uA; the row itself is at ff_hot)
    * - pd
      - ss_hot, ss_cold_high
-     - ipd_ua = 15.88, 17.76
-     - **fail**, listed in ``signoff/pending``
+     - ipd_ua = 15.88, 17.76 at first, 7.166 and 7.157 after the fix
+     - failed, mended
 
 Failures
 --------
@@ -95,4 +95,4 @@ The first array and core runs at ff_cold and ss_cold_rlow failed in their post s
 
 The sense bench read two wrong decisions of eight at ss_hot and ff_hot_rhigh, both hot with the passives high. The inputs of the two wrong decisions lay 342 and 335 uV on the right side at the strobe (ss_hot), so the comparator decided against a settled input. The same bench with the comparator clock one period later, in a scratch copy, read no wrong decision at either crossing. That points to the preamplifier's recovery from the kick at the start of each track, which is slower with higher load resistance. It is not mended yet.
 
-The pd bench at ss_hot and ss_cold_high read 15.88 and 17.76 uA. The supply current at ss_cold_high starts at 617 uA in the operating point and falls to about 10 uA over 1 us, so the averaging window from 1.5 to 2 us reads a transient. Holding the drivers' and the comparator's latches in a settled state through the operating point did not change it, and the element that carries the current was not found in these runs. The pd row's own corner, ff_hot, reads 7.86 uA.
+The pd bench at ss_hot and ss_cold_high read 15.88 and 17.76 uA. A separate supply for each block, in a scratch copy of the deck, put the whole analog share in the 22 switch drivers, 0.48 uA each. In each driver the cross-coupled latch's off PMOS, a pfet_01v8_hvt of 0.42/0.5 um, carried it. An operating point of that device alone, off with 1.98 V across it, gave 483 nA at ss and -40 C and 397 nA at ss, 85 C and 1.62 V, against 2 to 10 pA at lengths of 0.35, 0.6 and 1 um. ngspice flags that model bin at ss with a negative Dsub and Pclm. The latch PMOS are now 0.6 um long, and the pd bench reads 7.166 uA at ss_hot and 7.157 uA at ss_cold_high. The array bench with the longer PMOS settled in 1.623, 2.459 and 1.345 ns at tt, ss_cold and ff_hot.

@@ -169,4 +169,9 @@ The shortened top bench read a ramp INL of 106 LSB at ss_cold. In the operating 
 Step check of the array benches at low resistance
 -------------------------------------------------
 
-At the crossings ff_cold and ss_cold_rlow the array and core benches failed in their post scripts, which required each side of the full-scale step to pass 0.18 V and 0.15 V. With the loads' poly low the output swings about 0.16 V a side. The check only guards against a stimulus that did not step, so it is now 0.12 V, and both benches pass there (``make crossings``). The two failures at the crossings that are not mended, in the sense bench and the pd bench, are described in ``doc/crossings.rst`` and listed in ``signoff/pending``.
+At the crossings ff_cold and ss_cold_rlow the array and core benches failed in their post scripts, which required each side of the full-scale step to pass 0.18 V and 0.15 V. With the loads' poly low the output swings about 0.16 V a side. The check only guards against a stimulus that did not step, so it is now 0.12 V, and both benches pass there (``make crossings``). The failure at the crossings that is not mended, in the sense bench, is described in ``doc/crossings.rst`` and listed in ``signoff/pending``.
+
+Off current of the drivers' latch PMOS at the ss corners
+--------------------------------------------------------
+
+The pd bench read 15.88 uA at ss_hot and 17.76 uA at ss_cold_high (``make crossings``), against 7.86 uA at ff_hot. The analog share, 0.48 uA in each of the 22 switch drivers, came from the off PMOS of the slave latch's cross-coupled pair, a pfet_01v8_hvt of 0.42/0.5 um. That device alone, off with 1.98 V across it, conducted 483 nA at ss and -40 C, where lengths of 0.35, 0.6 and 1 um conduct a few picoamperes; ngspice reports a negative Dsub and Pclm for its model bin at ss. Holding the latches in the operating point did not change the figure, which first read as an unsettled transient. The latch PMOS are now 0.6 um long, and the pd bench reads 7.166 and 7.157 uA at the two crossings.

@@ -47,7 +47,7 @@ The project's own rows hold these checks at all three corners, each met with 0 i
 | preset_sign | every coefficient preset to -8 and then +8 LSB, D = 64 and then 960 sampled with the opposite code in the other three periods, and every one of the 16 decisions has the right sign | preset, whole circuit with the logic |
 | sense_errors | eight full-range tap changes (taps 4 and 60) with the DAC 2 LSB above or below the reference, no wrong decision | sense, reference, S/H and comparator |
 
-The core row comes from `signoff run signoff/msb_core.toml` in the same CI run, which also passes DRC in KLayout and Magic and LVS in netgen, and ends in SIGNOFF PASS. The open items are listed in `signoff/pending`, which `make check` prints. Two of them are failures at the crossings of the supply, temperature and process ranges, which `make crossings` runs outside CI (see `doc/crossings.rst`): the sense bench reads two wrong decisions of eight when hot with the passives high, and the pd bench does not settle at the slow crossings. The remaining open items are the model, the agreement, the logic's bench, reset test and flow, and two planted faults.
+The core row comes from `signoff run signoff/msb_core.toml` in the same CI run, which also passes DRC in KLayout and Magic and LVS in netgen, and ends in SIGNOFF PASS. The open items are listed in `signoff/pending`, which `make check` prints. One of them is a failure at the crossings of the supply, temperature and process ranges, which `make crossings` runs outside CI (see `doc/crossings.rst`): the sense bench reads two wrong decisions of eight when hot with the passives high. The remaining open items are the model, the agreement, the logic's bench, reset test and flow, and two planted faults.
 
 Note these weak points of this revision. The fine unit's spread reads 0.73% at ss_cold against 0.75%. After a full-range tap change at ss_cold a decision is still shifted by about +1.2 or -0.4 LSB at the DAC output, depending on the direction of the change, and the model must carry that shift. The loop bench keeps the default tolerances, because the comparator's latch needs them, and is the longest run of CI, 12.3 to 13.1 CPU-minutes at each corner.
 
