@@ -99,7 +99,7 @@ Whole-circuit benches past their time limit
 
 A clean-clone CI run on 8 cores ended with the wake and top benches unfinished at all three corners after 40 minutes. ``rusage all`` on 400 ns of the top deck at tt showed 7425 accepted and 989 rejected time points, 34810 Newton iterations and 262 s of the 335 s analysis in device load, about 7.5 ms a load for about 1550 MOSFETs. The time points cluster at the clock's two edges and the logic's output edges, about 46 a period, so the co-simulation's 100 ps step limit was not the main cost. With the wrapper's precision at 1 ns and the step limit at 1 ns, the same 400 ns took 14% less.
 
-The time now goes only where a check reads it. The loop checks have two benches of their own (``loop`` for the idle phase, ``preset`` for the preset coefficients), and the top bench holds only the ramp and the step after a two-period reset. The wrapper's precision is 1 ns. In the top, wake and power benches abstol, vntol and chgtol are loosened to 1e-10, 1e-5 and 1e-13, which cut a third of the time points on 150 ns of the top deck and moved the settled output by less than 1 uV. The loop and preset benches keep the default tolerances (next notes). The wake bench drives the logic's pins with the static levels of code 1023 and SAMPLE once in four periods, so it runs without the co-simulation, and power-down lasts 10 ns, which is enough because the operating point is solved in power-down. The array bench caps its step at 25 ps, not 5 ps, which took 70% less time and gave the same settling time within 1 ps (40 ns of the array deck at tt). In the clean-clone CI run of revision 54d95e6, on 8 cores with every core busy, each loop bench took 739 to 783 CPU-seconds, each top bench 317 to 339, each wake bench 307 to 326 and each preset bench 210 to 230, and the whole of ``.ci/run`` took 107.7 CPU-minutes and 19.7 minutes.
+The time now goes only where a check reads it. The loop checks have two benches of their own (``loop`` for the idle phase, ``preset`` for the preset coefficients), and the top bench holds only the ramp and the step after a two-period reset. The wrapper's precision is 1 ns. In the top, wake and power benches abstol, vntol and chgtol are loosened to 1e-10, 1e-5 and 1e-13, which cut a third of the time points on 150 ns of the top deck and moved the settled output by less than 1 uV. The loop and preset benches keep the default tolerances (next notes). The wake bench drives the logic's pins with the static levels of code 1023 and SAMPLE once in four periods, so it runs without the co-simulation, and power-down lasts 10 ns, which is enough because the operating point is solved in power-down. The array bench caps its step at 25 ps, not 5 ps, which took 70% less time and gave the same settling time within 1 ps (40 ns of the array deck at tt). In the clean-clone CI run of revision 54d95e6, on 8 cores with every core busy, each loop bench took 739 to 783 CPU-seconds, each top bench 317 to 339, each wake bench 307 to 326 and each preset bench 210 to 230, and the whole of ``.ci/run`` took 107.7 CPU-minutes and 19.7 minutes. The next clean-clone run, on revision a27e915 with the same benches, took 8 to 10% longer in every bench (loop 780 to 860 CPU-seconds) and 118.6 CPU-minutes in all, so the whole run sits near 110 CPU-minutes and the loop bench near its 15-minute bound.
 
 Wake-up set by the IREF diode
 -----------------------------

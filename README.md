@@ -24,17 +24,17 @@ Sylca is a 10-bit, 200 MS/s current-steering transmit DAC hard macro for the I/Q
 
 ## Results
 
-All figures below come from the clean-clone run of `bash .ci/run` on revision 54d95e6 (2026-12-20, 19.7 minutes on 8 cores, 107.7 CPU-minutes, exit 0 with SIGNOFF OPEN), which runs `signoff run` on `signoff/msb_core.toml` and `signoff/sylca.toml`. Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The MSB core is drawn, and every bench that holds it (array_step, wake, pd, power, top, loop, preset) simulates its extracted netlist, capacitance only. The other blocks are schematics with estimated wire loads.
+All figures below come from the clean-clone run of `bash .ci/run` on revision a27e915 (2026-12-20, 20.8 minutes on 8 cores, 118.6 CPU-minutes, exit 0 with SIGNOFF OPEN), which runs `signoff run` on `signoff/msb_core.toml` and `signoff/sylca.toml`. Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The MSB core is drawn, and every bench that holds it (array_step, wake, pd, power, top, loop, preset) simulates its extracted netlist, capacitance only. The other blocks are schematics with estimated wire loads.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| Ramp INL, whole circuit with the logic in the loop | at most 1.0 LSB | 0.006 LSB | tt | transistors, extracted core |
-| Ramp DNL of an 8-code step, whole circuit | at most 1.0 LSB | 0.0302 LSB (from 0.005 to 0.0302) | all three | transistors, extracted core |
-| Full-scale step settling to 0.5 LSB, array | at most 4 ns | 2.307 ns (from 1.333 to 2.307) | all three | transistors, extracted core |
+| Ramp INL, whole circuit with the logic in the loop | at most 1.0 LSB | 0.0084 LSB | tt | transistors, extracted core |
+| Ramp DNL of an 8-code step, whole circuit | at most 1.0 LSB | 0.028 LSB (from 0.005 to 0.028) | all three | transistors, extracted core |
+| Full-scale step settling to 0.5 LSB, array | at most 4 ns | 2.459 ns (from 1.345 to 2.459) | all three | transistors, extracted core |
 | Full-scale step settling to 0.5 LSB, core alone | at most 4 ns | 1.14 ns (from 0.903 to 1.14) | all three | extracted core |
 | Wake-up to 1 LSB after PD falls | at most 2 us | 485 ns (from 435 to 485) | all three | transistors, extracted core |
 | Power-down current with the logic's leakage | at most 10 uA | 7.86 uA (analog 0.707 uA, logic 1.15 x 6.22 uA) | ff_hot | transistors and OpenSTA |
-| Analog power at 200 MS/s | at most 24 mW | 9.489 mW | tt | transistors, extracted core |
+| Analog power at 200 MS/s | at most 24 mW | 9.49 mW | tt | transistors, extracted core |
 | Comparator offset sigma, 30 mismatch samples | at most 2 mV | 1.396 mV (from 1.200 to 1.396) | all three | transistors |
 | Calibrated INL, SFDR, convergence, model agreement | see the specification | not built yet | | model |
 | Logic bench, reset test, flow | see the specification | not built yet | | logic |
@@ -49,7 +49,7 @@ The project's own rows hold these checks at all three corners, each met with 0 i
 
 The core row comes from `signoff run signoff/msb_core.toml` in the same CI run, which also passes DRC in KLayout and Magic and LVS in netgen, and ends in SIGNOFF PASS. The open items are listed in `signoff/pending`, which `make check` prints. One of them is a failure at the crossings of the supply, temperature and process ranges, which `make crossings` runs outside CI (see `doc/crossings.rst`): the sense bench reads two wrong decisions of eight when hot with the passives high. The remaining open items are the model, the agreement, the logic's bench, reset test and flow, and two planted faults.
 
-Note these weak points of this revision. The fine unit's spread reads 0.73% at ss_cold against 0.75%. After a full-range tap change at ss_cold a decision is still shifted by about +1.2 or -0.4 LSB at the DAC output, depending on the direction of the change, and the model must carry that shift. The loop bench keeps the default tolerances, because the comparator's latch needs them, and is the longest run of CI, 12.3 to 13.1 CPU-minutes at each corner.
+Note these weak points of this revision. The fine unit's spread reads 0.73% at ss_cold against 0.75%. After a full-range tap change at ss_cold a decision is still shifted by about +1.2 or -0.4 LSB at the DAC output, depending on the direction of the change, and the model must carry that shift. The loop bench keeps the default tolerances, because the comparator's latch needs them, and is the longest run of CI, 13.0 to 14.3 CPU-minutes at each corner with every core busy.
 
 ## Matching and correction range
 
@@ -128,7 +128,7 @@ Run the tests, which build everything from source (logic, stimuli, the drawn cor
 make check
 ```
 
-`.ci/run` calls `make check` and prints the CPU time of every process it waited for. The last clean-clone run on an 8-core machine of this kind took 19.7 minutes and 107.7 CPU-minutes. The longest single runs are the loop bench (12.3 to 13.1 CPU-minutes at each corner), the top bench (5.3 to 5.7) and the wake bench (5.1 to 5.4).
+`.ci/run` calls `make check` and prints the CPU time of every process it waited for. The last clean-clone run on an 8-core machine of this kind took 20.8 minutes and 118.6 CPU-minutes, and the run before it, on revision 54d95e6 with the same benches, 19.7 minutes and 107.7 CPU-minutes. The longest single runs are the loop bench (13.0 to 14.3 CPU-minutes at each corner in the last run), the top bench (5.9 to 6.5) and the wake bench (5.4 to 5.8).
 
 While you design, run one bench at one corner, for example `signoff sim signoff/sylca.toml array_step --corner tt`. `make layout` writes the drawn core to `build/gds/msb_core.gds` and its extracted netlist to `build/layout/msb_core.spice`. `make crossings` runs each block's shortest bench at six crossings of the ranges, outside CI, and writes `build/crossings/table.md` (about 60 CPU-minutes). Two developer decks stay outside the sign-off configuration, because no row reads them: `benches/sense_chain.sp` (reference, S/H and comparator at grid codes) and `benches/logic_smoke.sp` (the logic in co-simulation). `make -C logic check` runs the logic's own Icarus testbench, which pytest also runs.
 
