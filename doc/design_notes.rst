@@ -164,7 +164,7 @@ The first loop bench ran with chgtol at 1e-13, as the top bench does, and at tt 
 Driver latches and the bias at the start of the whole-circuit benches
 ---------------------------------------------------------------------
 
-The shortened top bench read a ramp INL of 106 LSB at ss_cold. In the operating point every slave latch of the drivers sat balanced at 0.78 V, both switch gates of each cell were low and no cell conducted, so the first clock edge woke the array like a power-down release, 30 ns before the ramp. The old top bench had hidden this behind its long idle phase. A .nodeset on the slave latches, as the array bench has, did not hold, because the operating point needed gmin stepping and the result came out the same. The top, loop and preset benches now hold the slave latches at the starting code with .ic, which acts through the whole operating point, and the top bench at ss_cold read 0.0203 LSB of INL. PD also comes from an analog source, since a bridge's output is undefined in the operating point.
+The shortened top bench read a ramp INL of 106 LSB at ss_cold. In the operating point every slave latch of the drivers sat balanced at 0.78 V, both switch gates of each cell were low and no cell conducted, so the first clock edge woke the array like a power-down release, 30 ns before the ramp. The old top bench had hidden this behind its long idle phase. A .nodeset on the slave latches, as the array bench had, did not hold, because the operating point needed gmin stepping and the result came out the same. The top, loop and preset benches now hold the slave latches at the starting code with .ic, which acts through the whole operating point, and the top bench at ss_cold read 0.0203 LSB of INL. The array bench with the extracted core then failed the same way at ss_cold in the clean-clone CI run of revision 7ddaeb9 (its record had not settled by its end), and it now uses .ic as well (2.307 ns in the next clean-clone run). PD also comes from an analog source, since a bridge's output is undefined in the operating point.
 
 Step check of the array benches at low resistance
 -------------------------------------------------
