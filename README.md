@@ -108,7 +108,7 @@ The analog output follows D by three clock periods plus the drivers' delay (abou
 | sense_path | circuits/sense_path.spice | wiring of ref_dac, sample_hold and comparator |
 | cal_logic | logic/*.sv | pipeline, dithered correction, sign-error LMS with a two-step gear, latch coefficient file |
 
-The drawn core is 470.1 x 71.0 um (33,376 um2). Each cell is a 30 um strip with its source in 16 rows of four fingers, its cascode in two rows of 32 and its switch pair on top, and the row has dummy fingers at both ends. The OUTP and OUTN buses exchange tracks at the centre of the row, which gives 119.3 and 119.1 fF. `make layout` writes build/gds/msb_core.gds and the project's extracted netlist, in which each cell's fingers are merged into one device with m and mult equal to their count. Magic extracts every finger separately (1990 MOSFETs), which made the array bench four times slower. `signoff/msb_core.toml` checks DRC in KLayout and Magic, LVS in netgen and the row core_settle on the extracted netlist.
+The drawn core is 470.1 x 71.0 um (33,376 um2, core_area of the same CI run). Each cell is a 30 um strip with its source in 16 rows of four fingers, its cascode in two rows of 32 and its switch pair on top, and the row has dummy fingers at both ends. The OUTP and OUTN buses exchange tracks at the centre of the row, which gave 119.3 and 119.1 fF in the extraction run while the core was drawn (112.7 and 124.2 fF before the exchange). `make layout` writes build/gds/msb_core.gds and the project's extracted netlist, in which each cell's fingers are merged into one device with m and mult equal to their count. Magic extracts every finger separately (1990 MOSFETs, printed by `layout/merge_fingers.py` in every build), which made the array bench at tt take 304.7 CPU-seconds against 79.9 with the merged netlist (`signoff sim` runs while the core was drawn). `signoff/msb_core.toml` checks DRC in KLayout and Magic, LVS in netgen and the row core_settle on the extracted netlist.
 
 ![MSB core layout](doc/msb_core_layout.png)
 
