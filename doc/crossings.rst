@@ -45,7 +45,7 @@ The locked corners pair slow transistors with low supply and cold, and fast tran
 Results
 -------
 
-All figures come from ``make crossings`` on revision f48a5ae of the schematics with the extracted MSB core, with the array and core benches rerun after their post scripts' step check was lowered from 0.18 V and 0.15 V to 0.12 V, and the pd bench rerun at ss_hot and ss_cold_high after the drivers' latch PMOS were lengthened (below). Each row is judged against its limit from the specification. The array_step and wake figures at the crossings were taken with the drivers' latch PMOS still 0.5 um long, and were not rerun after they became 0.6 um; at the locked corners the array bench then moved by at most 0.15 ns and the wake bench not at all (clean-clone CI run of revision a27e915).
+All figures come from ``make crossings`` on revision f48a5ae of the schematics with the extracted MSB core, with the array and core benches rerun after their post scripts' step check was lowered from 0.18 V and 0.15 V to 0.12 V, and the pd bench rerun at ss_hot and ss_cold_high after the drivers' latch PMOS were lengthened (below). Each row is judged against its limit from the specification. The array_step and wake figures at the crossings were taken with the drivers' latch PMOS still 0.5 um long, and were not rerun after they became 0.6 um; at the locked corners the array bench then moved by 0.152 ns at most and the wake bench not at all (clean-clone CI run of revision a27e915).
 
 .. list-table::
    :header-rows: 1
