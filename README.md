@@ -128,7 +128,7 @@ Run the tests, which build everything from source (logic, stimuli, the drawn cor
 make check
 ```
 
-`.ci/run` calls `make check` and prints the CPU time of every process it waited for. The last clean-clone run on an 8-core machine of this kind took 20.8 minutes and 118.6 CPU-minutes, and the run before it, on revision 54d95e6 with the same benches, 19.7 minutes and 107.7 CPU-minutes. The longest single runs are the loop bench (13.0 to 14.3 CPU-minutes at each corner in the last run), the top bench (5.9 to 6.5) and the wake bench (5.4 to 5.8).
+`.ci/run` calls `make check` and prints the CPU time of every process it waited for. Three clean-clone runs of the same benches on an 8-core machine of this kind took 107.7 CPU-minutes (revision 54d95e6, 19.7 minutes), 118.6 CPU-minutes (a27e915, 20.8 minutes) and 92.5 CPU-minutes (c31e396, with the full environment and an empty HOME), all with the same figures. The longest single runs are the loop bench (13.0 to 14.3 CPU-minutes at each corner in the last run), the top bench (5.9 to 6.5) and the wake bench (5.4 to 5.8).
 
 While you design, run one bench at one corner, for example `signoff sim signoff/sylca.toml array_step --corner tt`. `make layout` writes the drawn core to `build/gds/msb_core.gds` and its extracted netlist to `build/layout/msb_core.spice`. `make crossings` runs each block's shortest bench at six crossings of the ranges, outside CI, and writes `build/crossings/table.md` (about 60 CPU-minutes). Two developer decks stay outside the sign-off configuration, because no row reads them: `benches/sense_chain.sp` (reference, S/H and comparator at grid codes) and `benches/logic_smoke.sp` (the logic in co-simulation). `make -C logic check` runs the logic's own Icarus testbench, which pytest also runs.
 
