@@ -162,27 +162,3 @@ def worst(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise ValueError("no finite values")
     return float(np.max(np.abs(values)))
-
-
-def trim_search(decide, low, high, steps):
-    """Threshold of a comparator by bisection.
-
-    decide(x) is True when the input x lies above the threshold. The
-    bracket is checked first, so a stuck or inverted comparator fails
-    instead of returning an end of the range.
-    """
-    if not low < high:
-        raise ValueError("low must lie below high")
-    if steps < 1:
-        raise ValueError("at least one step")
-    if decide(low):
-        raise ValueError(f"decides high at the low end {low}")
-    if not decide(high):
-        raise ValueError(f"decides low at the high end {high}")
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if decide(middle):
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)

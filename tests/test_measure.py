@@ -139,23 +139,6 @@ def test_average_refuses_a_window_outside_the_record():
 
 # Trim search
 
-@pytest.mark.parametrize("offset", [-3.3e-3, 0.0, 1.25e-3])
-def test_trim_search_finds_a_known_offset(offset):
-    found = measure.trim_search(lambda x: x > offset, -10e-3, 10e-3, 20)
-    assert found == pytest.approx(offset, abs=1e-7)
-
-
-def test_trim_search_refuses_an_inverted_comparator():
-    with pytest.raises(ValueError):
-        measure.trim_search(lambda x: x < 0.5e-3, -10e-3, 10e-3, 12)
-
-
-def test_trim_search_refuses_a_stuck_comparator():
-    with pytest.raises(ValueError):
-        measure.trim_search(lambda x: True, -10e-3, 10e-3, 12)
-    with pytest.raises(ValueError):
-        measure.trim_search(lambda x: False, -10e-3, 10e-3, 12)
-
 
 # Waveform files
 

@@ -1,0 +1,170 @@
+"""Behavioural model of the DAC core
+
+Equations from A. Fenaroli, "Techniques for High Speed and Low Power
+Digital-to-Analog Converters", doctoral dissertation, Politecnico di Milano,
+2014, chapter 3. Currents count the side each cell is steered to; OUTN
+carries the thermometer cells and the fine bits that are 1.
+"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+MSB_CELLS = 15
+FINE_BITS = 7
+FINE_IDLE = 32
+OVERSAMPLING = 16
+PERIOD_S = 5e-9
+
+
+@dataclass
+class Parameters:
+    msb_current_a: np.ndarray
+    fine_bit_current_a: np.ndarray
+    load_p_ohm: float
+    load_n_ohm: float
+    delta_g_s: float
+    delta_c_f: float
+    c_load_f: float
+    tap_v: np.ndarray
+    sh_gain: float
+    comp_offset_v: float
+    comp_noise_v: float
+    lsb_current_a: float = field(init=False)
+
+    def __post_init__(self):
+        self.msb_current_a = np.asarray(self.msb_current_a, dtype=float)
+        self.fine_bit_current_a = np.asarray(self.fine_bit_current_a, dtype=float)
+        self.tap_v = np.asarray(self.tap_v, dtype=float)
+        if self.msb_current_a.shape != (MSB_CELLS,) or self.fine_bit_current_a.shape != (FINE_BITS,):
+            raise ValueError("15 MSB cell currents and 7 fine bit currents expected")
+        if self.tap_v.shape != (65,):
+            raise ValueError("65 tap voltages expected")
+        values = np.concatenate([self.msb_current_a, self.fine_bit_current_a, self.tap_v,
+                                 [self.load_p_ohm, self.load_n_ohm, self.c_load_f, self.sh_gain]])
+        if not np.all(np.isfinite(values)) or np.any(values[:-4 - 65] <= 0):
+            raise ValueError("a cell current is missing, negative or not finite")
+        self.lsb_current_a = (self.msb_current_a.sum() + self.fine_bit_current_a.sum()) / (MSB_CELLS * 64 + 127)
+
+    @classmethod
+    def from_blocks(cls, blocks):
+        names = ["msb_current_a", "fine_bit_current_a", "load_p_ohm", "load_n_ohm", "delta_g_s",
+                 "delta_c_f", "c_load_f", "tap_v", "sh_gain", "comp_offset_v", "comp_noise_v"]
+        missing = [name for name in names if name not in blocks]
+        if missing:
+            raise ValueError(f"block parameters missing: {', '.join(missing)}")
+        return cls(**{name: blocks[name] for name in names})
+
+
+def fine_bit_table(fine_bit_current_a):
+    """Current of every fine code 0..127, bit b carrying 2^b units."""
+    codes = np.arange(128)
+    bits = (codes[:, None] >> np.arange(FINE_BITS)) & 1
+    return bits @ np.asarray(fine_bit_current_a)
+
+
+def static_currents(parameters, levels, fine_codes):
+    """Static current on each side, eq. 3.2 with measured cell gains (eq. 3.1)."""
+    msb_on = np.concatenate([[0.0], np.cumsum(parameters.msb_current_a)])
+    fine_on = fine_bit_table(parameters.fine_bit_current_a)
+    total = parameters.msb_current_a.sum() + parameters.fine_bit_current_a.sum()
+    current_n = msb_on[np.asarray(levels)] + fine_on[np.asarray(fine_codes)]
+    return total - current_n, current_n
+
+
+def output_conductance(parameters, load_ohm, current_a):
+    """Side conductance G_L plus Delta G for each LSB steered there, eq. 3.11."""
+    return 1.0 / load_ohm + parameters.delta_g_s * np.asarray(current_a) / parameters.lsb_current_a
+
+
+def output_capacitance(parameters, current_a):
+    """Side capacitance C_L plus Delta C for each LSB steered there, eq. 3.12."""
+    return parameters.c_load_f + parameters.delta_c_f * np.asarray(current_a) / parameters.lsb_current_a
+
+
+def static_output(parameters, levels, fine_codes):
+    """Settled differential output V(OUTP) - V(OUTN), eq. 3.2 through eq. 3.11."""
+    current_p, current_n = static_currents(parameters, levels, fine_codes)
+    drop_p = current_p / output_conductance(parameters, parameters.load_p_ohm, current_p)
+    drop_n = current_n / output_conductance(parameters, parameters.load_n_ohm, current_n)
+    return drop_n - drop_p
+
+
+def reference_output(parameters, address):
+    """Reference VREFP - VREFN, VREFN on tap g and VREFP on tap 64 - g."""
+    address = np.asarray(address)
+    return parameters.tap_v[64 - address] - parameters.tap_v[address]
+
+
+def split_code(codes, corrections):
+    """Thermometer level and fine code of each code and correction."""
+    codes = np.asarray(codes)
+    levels = codes >> 6
+    fine_codes = (codes & 63) + FINE_IDLE - np.asarray(corrections)
+    if np.any(fine_codes < 0) or np.any(fine_codes > 127):
+        raise ValueError("a correction drives the fine code out of 0..127")
+    return levels, fine_codes
+
+
+def switched_lsb(levels, fine_codes):
+    """LSB units steered to OUTN and to OUTP at each transition, eq. 3.4."""
+    levels = np.asarray(levels)
+    fine_codes = np.asarray(fine_codes)
+    previous_levels = np.concatenate([levels[:1], levels[:-1]])
+    previous_fine = np.concatenate([fine_codes[:1], fine_codes[:-1]])
+    weights = 1 << np.arange(FINE_BITS)
+    fine_now = (fine_codes[:, None] >> np.arange(FINE_BITS)) & 1
+    fine_before = (previous_fine[:, None] >> np.arange(FINE_BITS)) & 1
+    to_n = 64 * np.maximum(levels - previous_levels, 0) + ((fine_now & ~fine_before & 1) @ weights)
+    to_p = 64 * np.maximum(previous_levels - levels, 0) + ((fine_before & ~fine_now & 1) @ weights)
+    return to_n, to_p
+
+
+def output_waveform(parameters, levels, fine_codes, oversampling=OVERSAMPLING):
+    """Differential output on an oversampled grid, eqs. 3.8 to 3.12.
+
+    Each side is a first-order network whose conductance and capacitance
+    follow the code (eqs. 3.10 to 3.12). A cell that changes side carries
+    its switched capacitance Delta C to the new side, which injects the
+    charge Delta C times the voltage between the sides (eqs. 3.8 and 3.9).
+    Within a period the response is the exact exponential of the step.
+    Returns an array of periods by oversampled points.
+    """
+    current_p, current_n = static_currents(parameters, levels, fine_codes)
+    conductance_p = output_conductance(parameters, parameters.load_p_ohm, current_p)
+    conductance_n = output_conductance(parameters, parameters.load_n_ohm, current_n)
+    capacitance_p = output_capacitance(parameters, current_p)
+    capacitance_n = output_capacitance(parameters, current_n)
+    to_n, to_p = switched_lsb(levels, fine_codes)
+    settled_p = current_p / conductance_p
+    settled_n = current_n / conductance_n
+    step = PERIOD_S / oversampling
+    decay_p = np.exp(-step * conductance_p / capacitance_p)
+    decay_n = np.exp(-step * conductance_n / capacitance_n)
+
+    # Step each period from the drops at its start
+    periods = len(current_p)
+    start_p = np.empty(periods)
+    start_n = np.empty(periods)
+    drop_p = settled_p[0]
+    drop_n = settled_n[0]
+    charge_per_volt = parameters.delta_c_f
+    for k in range(periods):
+        between = drop_p - drop_n
+        drop_n += charge_per_volt * to_n[k] * between / capacitance_n[k]
+        drop_p -= charge_per_volt * to_p[k] * between / capacitance_p[k]
+        start_p[k] = drop_p
+        start_n[k] = drop_n
+        drop_p = settled_p[k] + (drop_p - settled_p[k]) * decay_p[k] ** oversampling
+        drop_n = settled_n[k] + (drop_n - settled_n[k]) * decay_n[k] ** oversampling
+
+    # Fill the grid
+    points = np.arange(1, oversampling + 1)
+    wave_p = settled_p[:, None] + (start_p - settled_p)[:, None] * decay_p[:, None] ** points
+    wave_n = settled_n[:, None] + (start_n - settled_n)[:, None] * decay_n[:, None] ** points
+    return wave_n - wave_p
+
+
+def period_means(waveform):
+    """Mean output over each period."""
+    return np.asarray(waveform).mean(axis=1)
