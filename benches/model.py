@@ -16,6 +16,7 @@ import spectrum  # noqa: E402
 IDLE_DECISIONS = 16384
 SFDR_TONES = (17, 57)
 RECORD_BLOCKS = figures.RECORD // 128
+HISTORY_STEP = 64
 
 
 def cpu_seconds():
@@ -42,7 +43,7 @@ def calibrate(parameters, seed, idle=0):
     comparator, history = figures.run(parameters, seed, idle=idle)
     record = history[idle:]
     final = figures.final_coefficients(record)
-    return comparator, final, figures.settle_decisions(record, final)
+    return comparator, final, figures.settle_decisions(record, final), record
 
 
 def main():
@@ -52,14 +53,15 @@ def main():
 
     # Calibrate from reset
     print(f"model: calibrating, seed {seed}", file=sys.stderr)
-    comparator, final, settle = calibrate(parameters, seed)
+    comparator, final, settle, record = calibrate(parameters, seed)
+    np.save(os.path.join(run, "coefficient_history.npy"), record[::HISTORY_STEP])
     print(f"referred_offset_lsb = {comparator.referred_offset_lsb():.3f}")
     print(f"referred_noise_lsb = {comparator.referred_noise_lsb():.3f}")
     print(f"settle_decisions = {settle}")
 
     # Calibrate after idling at D = 512
     print("model: calibrating after an idle phase at D = 512", file=sys.stderr)
-    _, _, idle_settle = calibrate(parameters, seed, idle=IDLE_DECISIONS)
+    _, _, idle_settle, _ = calibrate(parameters, seed, idle=IDLE_DECISIONS)
     print(f"idle_settle_decisions = {idle_settle}")
 
     # Static linearity before and after
@@ -77,7 +79,7 @@ def main():
         print(f"sfdr_cal_{cycles}_db = {spectrum.sfdr_db(record, cycles * RECORD_BLOCKS):.2f}")
 
     with open(os.path.join(run, "coefficients.json"), "w") as handle:
-        json.dump({"final_lsb": final.tolist(), "settle_decisions": settle}, handle)
+        json.dump({"final_lsb": final.tolist(), "settle_decisions": settle, "history_step": HISTORY_STEP}, handle)
     print(f"model_cpu_s = {cpu_seconds():.2f}")
 
 

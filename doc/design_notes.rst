@@ -175,3 +175,23 @@ Off current of the drivers' latch PMOS at the ss corners
 --------------------------------------------------------
 
 The pd bench read 15.88 uA at ss_hot and 17.76 uA at ss_cold_high (``make crossings``), against 7.86 uA at ff_hot. The analog share, 0.48 uA in each of the 22 switch drivers, came from the off PMOS of the slave latch's cross-coupled pair, a pfet_01v8_hvt of 0.42/0.5 um. That device alone, off with 1.98 V across it, conducted 483 nA at ss and -40 C, where lengths of 0.35, 0.6 and 1 um conduct a few picoamperes; ngspice reports a negative Dsub and Pclm for its model bin at ss. Holding the latches in the operating point did not change the figure, which first read as an unsettled transient. The latch PMOS are now 0.6 um long, and the pd bench reads 7.166 and 7.157 uA at the two crossings.
+
+Comparator offset search outside signoff's simulator set-up
+-----------------------------------------------------------
+
+The first comparator offset bench drove ngspice through its shared library from Python, and that library never read signoff's ``.spiceinit``. Its log said "No compatibility mode selected", and the same seed then gave the devices other mismatch draws than a deck run by signoff. Run in that same mode, the plain deck ``benches/comp_offset.sp`` returned the script's offsets exactly for five seeds at tt. Under signoff it gives other values (0.06, 1.70, 3.57, -0.64 and -1.46 mV for seeds 1 to 5, against 0.76, 1.11, 1.93, -0.06 and -0.29 mV), and over 30 samples at tt a sigma of 1.457 mV against the script's 1.274 mV, within the 2 mV limit. The plain deck is now the bench, and the README's offset figures come from it.
+
+Comparator clock one period later
+---------------------------------
+
+The sense bench read 2 wrong decisions of 8 at the crossings ss_hot and ff_hot_rhigh with the comparator's inputs 335 and 458 uV on the right side at the strobe (``make crossings``), so the comparator itself, not the hold, decided wrong there. Moving COMP_CLK one period later (phase 1 in place of phase 0, with DEC still 3.5 ns ahead of the write latch) removed those errors in a scratch run at ss_hot. With the same change the sense bench at ss_cold read 2 wrong decisions with the inputs 139 uV on the wrong side at the later strobe, because the held difference drifts by about 0.3 mV over the extra period at -40 C. The change was reverted, and the hot crossings stay open in ``signoff/pending``.
+
+Netlist expansion of the whole circuit
+--------------------------------------
+
+ngspice's subcircuit and parameter expansion grows faster than the number of kit devices. On this machine 300, 600 and 1200 instances of nfet_01v8 took 3, 6 and 31 s, and the whole-circuit loop deck, with about 1500 kit devices, took 62 s to expand and 15 s to parse before its transient began. The same deck had expanded in 4.5 s in the clean-clone CI run of c31e396. Each whole-circuit run therefore carries a fixed cost of up to 80 CPU-seconds that no tolerance or step setting touches.
+
+Looser Newton tolerances in the loop bench
+------------------------------------------
+
+With abstol at 1e-10 and vntol at 1e-5 and chgtol left at its default, the loop bench at tt took 19125 accepted time points and 717 s of analysis, against 15244 and 674 s with the defaults, and the preset bench at tt and ss_cold took 226 and 217 s with 5.2 iterations a time point as before. The decisions were right, but nothing was saved, so both benches keep the default tolerances.
