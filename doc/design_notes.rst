@@ -181,10 +181,16 @@ Comparator offset search outside signoff's simulator set-up
 
 The first comparator offset bench drove ngspice through its shared library from Python, and that library never read signoff's ``.spiceinit``. Its log said "No compatibility mode selected", and the same seed then gave the devices other mismatch draws than a deck run by signoff. Run in that same mode, the plain deck ``benches/comp_offset.sp`` returned the script's offsets exactly for five seeds at tt. Under signoff it gives other values (0.06, 1.70, 3.57, -0.64 and -1.46 mV for seeds 1 to 5, against 0.76, 1.11, 1.93, -0.06 and -0.29 mV), and over 30 samples at tt a sigma of 1.457 mV against the script's 1.274 mV, within the 2 mV limit. The plain deck is now the bench, and the README's offset figures come from it.
 
-Comparator clock one period later
----------------------------------
+Wrong decisions at the hot crossings
+------------------------------------
 
-The sense bench read 2 wrong decisions of 8 at the crossings ss_hot and ff_hot_rhigh with the comparator's inputs 335 and 458 uV on the right side at the strobe (``make crossings``), so the comparator itself, not the hold, decided wrong there. Moving COMP_CLK one period later (phase 1 in place of phase 0, with DEC still 3.5 ns ahead of the write latch) removed those errors in a scratch run at ss_hot. With the same change the sense bench at ss_cold read 2 wrong decisions with the inputs 139 uV on the wrong side at the later strobe, because the held difference drifts by about 0.3 mV over the extra period at -40 C. The change was reverted, and the hot crossings stay open in ``signoff/pending``.
+The sense bench read 2 wrong decisions of 8 at the crossings ss_hot and ff_hot_rhigh (``make crossings``), both times DEC = 1 where the DAC lay 2 LSB below the reference, with the comparator's inputs 0.46 to 0.47 mV (ss_hot) and 0.34 mV (ff_hot_rhigh) on the right side at the strobe. A probe of the same deck at ss_hot showed the input still moving by about 0.2 mV/ns at the strobe and both preamplifier stages a few nanoseconds behind it, so the decision followed the input's earlier, wrong-side value. Three changes were run:
+
+- COMP_CLK one period later (phase 1 in place of phase 0, DEC still 3.5 ns ahead of the write latch) removed the errors at ss_hot, but at ss_cold the held input had drifted to 139 uV on the wrong side by the later strobe, and 2 decisions were wrong there. Reverted.
+- Tap tree switches of 8 um in place of 4 um gave 2 wrong decisions at every corner, tt, ss_cold and ff_hot included, with margins of -32 to -555 uV.
+- Tap tree switches of 3 um gave no wrong decision at the three corners and the six crossings, with margins of 78 uV (ff_hot_low) to 441 uV (ff_hot_rhigh), against 95 to 458 uV before. This is the design now.
+
+The runs were made on copies of the project with ``signoff sim`` on the sense bench and are not kept. The crossing table in ``doc/crossings.rst`` comes from ``make crossings`` after the change.
 
 Netlist expansion of the whole circuit
 --------------------------------------
