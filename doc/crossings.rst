@@ -68,13 +68,9 @@ All figures come from ``make crossings`` on revision f48a5ae of the schematics w
      - wake_ns = 460, 235, 415, 425, 470, 490
      - pass (at most 2000 ns; the worst is 24.5% of it)
    * - sense
-     - ff_hot_low, ff_cold, ss_cold_high, ss_cold_rlow
-     - sense_errors = 0, smallest input 95, 168, 387 and 130 uV
-     - pass
-   * - sense
-     - ss_hot, ff_hot_rhigh
-     - sense_errors = 2 of 8 decisions at each
-     - **fail**, listed in ``signoff/pending``
+     - the same six
+     - sense_errors = 0 at each, smallest input 356, 78, 160, 306, 125 and 441 uV
+     - pass, after the tap trees' switches became 3 um (below)
    * - comp_offset
      - the same six, nominal sample
      - vos_mv = -0.0586 or +0.0586
@@ -93,6 +89,6 @@ Failures
 
 The first array and core runs at ff_cold and ss_cold_rlow failed in their post scripts, which required each side of a full-scale step to pass 0.18 V (array) or 0.15 V (core). With resistors low and the supply high the full-scale output is about 0.16 V a side, because the loads are on-chip poly. The check is a guard against a stimulus that did not step, not a limit, and it is now 0.12 V, where both benches pass.
 
-The sense bench read two wrong decisions of eight at ss_hot and ff_hot_rhigh, both hot with the passives high. The inputs of the two wrong decisions lay 342 and 335 uV on the right side at the strobe (ss_hot), so the comparator decided against a settled input. The same bench with the comparator clock one period later, in a scratch copy, read no wrong decision at either crossing. That points to the preamplifier's recovery from the kick at the start of each track, which is slower with higher load resistance. It is not mended yet.
+The sense bench read two wrong decisions of eight at ss_hot and ff_hot_rhigh, both hot with the passives high, with the comparator's inputs 0.46 to 0.47 mV (ss_hot) and 0.34 mV (ff_hot_rhigh) on the right side at the strobe. The input was still moving at the strobe, and the preamplifier followed it a few nanoseconds late. With the reference's tap tree switches at 3 um in place of 4 um, the sense bench reads no wrong decision at any of the six crossings (the sense rows of the table, ``make crossings`` on revision 4819025) or at the three locked corners. The two changes tried before it are in ``doc/design_notes.rst``.
 
 The pd bench at ss_hot and ss_cold_high read 15.88 and 17.76 uA. A separate supply for each block, in a scratch copy of the deck, put the whole analog share in the 22 switch drivers, 0.48 uA each. In each driver the cross-coupled latch's off PMOS, a pfet_01v8_hvt of 0.42/0.5 um, carried it. An operating point of that device alone, off with 1.98 V across it, gave 483 nA at ss and -40 C and 397 nA at ss, 85 C and 1.62 V, against 2 to 10 pA at lengths of 0.35, 0.6 and 1 um. ngspice flags that model bin at ss with a negative Dsub and Pclm. The latch PMOS are now 0.6 um long, and the pd bench reads 7.166 uA at ss_hot and 7.157 uA at ss_cold_high. The array bench with the longer PMOS settled in 1.623, 2.459 and 1.345 ns at tt, ss_cold and ff_hot.
