@@ -192,11 +192,6 @@ The sense bench read 2 wrong decisions of 8 at the crossings ss_hot and ff_hot_r
 
 The runs were made on copies of the project with ``signoff sim`` on the sense bench and are not kept. The crossing table in ``doc/crossings.rst`` comes from ``make crossings`` after the change.
 
-Netlist expansion of the whole circuit
---------------------------------------
-
-ngspice's subcircuit and parameter expansion grows faster than the number of kit devices. On this machine 300, 600 and 1200 instances of nfet_01v8 took 3, 6 and 31 s, and the whole-circuit loop deck, with about 1500 kit devices, took 62 s to expand and 15 s to parse before its transient began. The same deck had expanded in 4.5 s in the clean-clone CI run of c31e396. Each whole-circuit run therefore carries a fixed cost of up to 80 CPU-seconds that no tolerance or step setting touches.
-
 Looser Newton tolerances in the loop bench
 ------------------------------------------
 

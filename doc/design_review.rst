@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, with small replays of the loop and of the static transfer. No circuit was simulated in the review. The table keeps each finding with the fix that went into the plan and the run that covers it. A run marked *not built* does not exist yet, and its row stands in ``signoff/pending``.
+The plan was reviewed before design work by reading and arithmetic, with small replays of the loop and of the static transfer. No circuit was simulated in the review. The table keeps each finding with the fix that went into the plan and the run that covers it.
 
 First review of the plan
 ------------------------
@@ -17,11 +17,11 @@ First review of the plan
    * - A fixed step of 2^-6 LSB with 1.3 LSB rms of comparator noise, and rounding inside the loop, kept every coefficient wandering out of the 0.25 LSB band; every seed missed 65536 decisions.
      - Fatal
      - Dithered correction c = floor(h + u) with a fresh 9-bit fraction every sample, a coarse and a fine step, and 16-bit coefficients with 9 fraction bits.
-     - Model row ``converge`` at ss_cold over 200 seeds (*not built*). Logic bench against the model, bit for bit (*not built*).
+     - Model bench, row ``converge`` at ss_cold over 200 seeds. Logic bench against the model, bit for bit, row ``logic_bench``.
    * - Rounding residuals at the end levels, a fine-to-reference gain sawtooth and the string's own mismatch took calibrated INL past 1 LSB on 10% to 66% of seeds.
      - Fatal
      - Dithered correction in normal operation with INL on each code's mean output, fine, replica and diode units at 0.75% current sigma, loads and string segments of one geometry of at least 20 x 21 um.
-     - Model row ``inl_cal`` at ss_cold over 200 seeds (*not built*). ``mismatch`` bench, rows ``unit_match``, ``load_match`` and ``segment_match``.
+     - Model bench, row ``inl_cal`` at ss_cold over 200 seeds. ``mismatch`` bench, rows ``unit_match``, ``load_match`` and ``segment_match``.
    * - 320 flip-flops and 1500 gates at ff_100C_1v95 leak about 10.7 uA, above the whole 10 uA power-down limit.
      - Fatal
      - Coefficients in resettable latches with a clock gate a word, AND-OR read trees, at most 70 flip-flops outside the coefficient file.
@@ -57,15 +57,15 @@ Second review of the plan
    * - Idling at D = 512 after reset spends the whole coarse gear on level 8, which leaves the other fifteen levels to converge at 2^-9 LSB a step, far beyond 65536 decisions.
      - Serious
      - The gear changes only after 128 updates of level 0, then 128 of level 1, and so on to level 15.
-     - Logic developer testbench (``make -C logic check``). Model run that idles at 512 first (*not built*).
+     - Logic developer testbench (``make -C logic check``). Every model run idles at D = 512 for 16384 decisions in a second calibration and prints ``idle_settle_decisions``.
    * - At D = 512 both reference lines come from tap 32, so swapped reference lines or a SAMPLE pulse one period off still let DEC toggle.
      - Serious
      - Checks at D = 64 and 960 in the sampled period, with the opposite code in the other three and every coefficient preset to -8 and then +8 LSB through a test hook of the co-simulation wrapper. DEC must be 1 and then 0.
-     - ``loop`` bench at every corner, row ``loop_sign``.
+     - ``preset`` bench at every corner, row ``preset_sign``.
    * - Until the cell currents return after power-down, the comparator sees only its offset, and about 30 wrong updates a wake-up build up in the retained coefficients.
      - Serious
      - Updates are blocked from the asynchronous assertion of PD until 512 clocks after it falls.
-     - Logic developer testbench (``make -C logic check``). Logic bench waking at D = 512 with DEC stuck (*not built*).
+     - Logic developer testbench (``make -C logic check``). Logic bench, row ``logic_bench``, which wakes at D = 512 with DEC stuck at 1 and fails its own stimulus if the model moves a coefficient in the 512 clocks after PD falls.
 
 Review of the first cut
 -----------------------
@@ -86,8 +86,8 @@ The first cut converted at every corner on nominal schematics. Its review found 
      - Every bench of ``signoff/sylca.toml`` runs with signoff's default 30-minute limit. The CPU time is printed at the end of ``.ci/run``.
    * - The preset check judged only the last two decisions of each block, which hid wrong first decisions after a full-range tap change at ss_cold.
      - Serious
-     - The loop bench judges every decision of every block and requires each block to sample its own first code. The sense path was mended at its cause (top-plate switches, preamplifier recovery, the reference's common mode).
-     - ``loop`` bench, row ``loop_sign`` at every corner. ``sense`` bench, row ``sense_errors`` at every corner, with the planted fault ``swapped_reference_lines``.
+     - The preset bench judges every decision of every block and requires each block to sample its own first code. The sense path was mended at its cause (top-plate switches, preamplifier recovery, the reference's common mode).
+     - ``preset`` bench, row ``preset_sign`` at every corner. ``sense`` bench, row ``sense_errors`` at every corner, with the planted fault ``swapped_reference_lines``.
    * - ``make check`` in a fresh clone stopped at once, because pytest was installed only by ``.ci/run``.
      - Minor
      - The Makefile builds its own Python environment from ``requirements.txt`` and puts it first on the PATH, so ``make top`` and ``make check`` work from a fresh clone. ``.ci/run`` calls ``make check``.

@@ -36,7 +36,7 @@ def worst_model_run(spec):
     runs = sorted((spec / "model").glob("ss_cold_sample_*"))
     if not runs:
         raise SystemExit(f"plots: no ss_cold model samples under {spec / 'model'}")
-    return max(runs, key=lambda run: figure_of(run / "run.log", "inl_cal_lsb"))
+    return max(runs, key=lambda run: figure_of(run / "command.log", "inl_cal_lsb"))
 
 
 def save(figure, path, caption):
