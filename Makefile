@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Put the project's Python first, so the benches' post scripts find numpy
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all python logic stimulus layout test signoff check top crossings clean
+.PHONY: all python logic stimulus layout test signoff check top crossings agreement clean
 
 all: python logic stimulus layout
 
@@ -56,6 +56,13 @@ top: all
 # process ranges, outside CI; results go to build/crossings/
 crossings: all
 	$(PYTHON) benches/crossings.py
+
+# Model against the extracted array, three seeds at each corner, outside CI
+# because each run takes 8 to 10 CPU-minutes; results go to build/agreement/
+agreement: all
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim benches/agreement.toml agreement --corner $$corner --samples 3 -j 3 --out $(BUILD)/agreement/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

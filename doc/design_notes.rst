@@ -196,3 +196,8 @@ Looser Newton tolerances in the loop bench
 ------------------------------------------
 
 With abstol at 1e-10 and vntol at 1e-5 and chgtol left at its default, the loop bench at tt took 19125 accepted time points and 717 s of analysis, against 15244 and 674 s with the defaults, and the preset bench at tt and ss_cold took 226 and 217 s with 5.2 iterations a time point as before. The decisions were right, but nothing was saved, so both benches keep the default tolerances.
+
+Model and array apart on the uncalibrated spectrum
+--------------------------------------------------
+
+The agreement bench (``make agreement``, run on revision 3d436a2 with ``benches/agreement.py`` as in the next commit) read the extracted array's uncalibrated SFDR for the 17/128 fs tone over 128 samples at 48.5 to 70.2 dB over three seeds at each corner, and the model's at 72.7 to 73.7 dB, which is the codes' own limit. The difference was 3.5 to 24.3 dB against the 3 dB allowed, with sample 2 the worst at every corner (24.3 dB at ss_cold). The array's largest spur is the second or fourth harmonic in every run, and it moves with the seed by about 6 dB (sigma), while the model's barely moves. A nominal array run at tt showed the second harmonic matching about 6.6 ps of difference between rising and falling steps. The model carries static cell currents, switched capacitance and code-dependent output impedance, but no dynamic mismatch, so it misses the even harmonics that the switching's mismatch makes. The next step is the dissertation's dynamic current model (section 3.3.1, eqs. 3.5 to 3.7), with each cell's charge error for a rising and for a falling step taken from a transient of the array at the run's seed. The array transient also costs 8 to 10 CPU-minutes a run (121k Newton iterations at tt with a 25 ps step cap), which puts the nine runs of the row at 80 to 90 CPU-minutes, so the bench runs outside CI until it is cheaper, and the row stays in ``signoff/pending``.
