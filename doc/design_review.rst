@@ -100,3 +100,45 @@ The first cut converted at every corner on nominal schematics. Its review found 
      - Serious
      - A Monte Carlo bench reads units, cells, bias, replica, loads and segments in one operating point, 30 samples a corner.
      - ``mismatch`` bench, rows ``unit_match``, ``cell_match``, ``bias_match``, ``replica_match``, ``load_match`` and ``segment_match``.
+
+Review of the model and the logic
+---------------------------------
+
+The model, the logic's bench, reset test and flow, and the last two planted faults were added after the core was drawn. Their review worked the cases below through the built design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The S/H gain is 0.52 to 0.59, not the plan's 0.8, so the comparator's offset and noise reach the DAC output at 1.7 to 1.9 times their input size, and a sign-error loop's coarse gear slows as the referred noise grows.
+     - Serious
+     - The model takes the S/H gain, the offset and the noise estimate of each seed from block simulations, prints them referred to the output with every run, and the datasheet names the worst seed of the convergence row.
+     - Model bench, rows ``converge`` and ``inl_cal`` at ss_cold over 200 seeds, figures ``referred_offset_lsb`` and ``referred_noise_lsb``.
+   * - The comparator's offset search ran outside signoff's simulator set-up, so its mismatch draws were not those of the other benches.
+     - Minor
+     - A plain deck runs the same bisection under signoff.
+     - ``comp_offset`` bench, row ``comp_offset``.
+   * - The sense bench read wrong decisions at the hot crossings with the passives high.
+     - Serious
+     - Reference tap trees of 3 um switches.
+     - ``sense`` bench at the three corners (row ``sense_errors``) and at the six crossings of ``make crossings``.
+   * - A planted fault of the fine section reruns its whole row, and the calibrated INL row has 200 samples.
+     - Minor
+     - The row ``inl_cal_seeds`` holds the calibrated INL of two seeds at ss_cold, and the fault aims at it.
+     - Fault ``fine_bit_units``, row ``inl_cal_seeds``.
+   * - The logic has no bench of its own beyond the developer testbench, so a wrong update for one level would pass every transistor bench.
+     - Serious
+     - The logic bench compares every output and every coefficient with the model's cycle model at every period, over random codes, the gear's walk through its levels and a power-down with DEC stuck.
+     - Logic bench, row ``logic_bench``, with the fault ``inverted_update_level``.
+   * - The model's uncalibrated spectrum sat 3.5 to 24.3 dB above the extracted array's, whose even harmonics come from the switching's mismatch, which the model does not carry.
+     - Serious
+     - Not fixed yet. The dissertation's dynamic current model (section 3.3.1) with each cell's rising and falling charge error from a transient at the run's seed is the next step, and the array transient must become cheaper than its 8 to 10 CPU-minutes a run.
+     - ``make agreement`` outside CI, row ``agreement`` in ``signoff/pending``.
+   * - The stock flow's routed logic missed setup at ss_n40C_1v60 by 1.862 ns and hold at ff_n40C_1v95 by 0.190 ns, and its timing repair added buffers that raised the logic's leakage from 6.22 to 11.90 uA.
+     - Fatal
+     - Not fixed yet. The coefficient's fraction and the dither are to be registered after the read, so that the carry forms in the next stage, and the flow's buffering is to be bounded.
+     - Flow bench outside CI, rows ``route``, ``slack_slow`` and ``slack_fast`` in ``signoff/pending``, row ``pd_current``.

@@ -1,0 +1,306 @@
+Sylca datasheet
+===============
+
+Sylca is a 10-bit, 200 MS/s current-steering transmit DAC hard macro on SKY130 at 1.8 V. It steers 4 mA of full-scale current into two on-chip 50 ohm loads, so you get a differential output of 0.4 V peak to peak with a 0.39 mV LSB and no external termination. Fifteen unary MSB cells of 64 LSB carry the coarse code and a 7-bit binary fine section the rest. A background calibration compares each MSB level with a 64-segment resistor string and corrects its static error in the digital domain with a multipath sign-error LMS filter (A. Fenaroli, "Techniques for High Speed and Low Power Digital-to-Analog Converters", doctoral dissertation, Politecnico di Milano, 2014, sections 4.4 and 4.5). You feed it a code on every clock edge, a 62.5 uA reference current and a clock, and it calibrates itself while it converts.
+
+Every figure below names the run that made it. Unless a row says otherwise, it comes from the clean-clone CI run of revision fc37aa2 (27.5 minutes on 8 cores, exit 0 with SIGNOFF OPEN) (``bash .ci/run``, which runs ``signoff run`` on ``signoff/sylca.toml`` and ``signoff/msb_core.toml``).
+
+Default conditions
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supplies VDDA and VDDD
+     - 1.8 V (1.62 to 1.98 V)
+   * - Temperature
+     - 27 C (-40 to 85 C)
+   * - Process corner
+     - tt, and ss and ff with the passives following them
+   * - Clock
+     - 200 MHz, 50 ps edges, 50 ohm source
+   * - Load
+     - on-chip 50 ohm a side to VDDA, 1 pF a side outside
+   * - Reference current
+     - 62.5 uA into IREF
+
+The corners named below are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 20 46
+
+   * - Pin
+     - Type
+     - Direction
+     - Voltage
+     - Function
+   * - VDDA, VSSA
+     - supply
+     -
+     - 1.62 to 1.98 V
+     - Analog supply of the cells, loads, drivers, bias, reference, S/H and comparator
+   * - VDDD, VSSD
+     - supply
+     -
+     - 1.62 to 1.98 V
+     - Logic supply
+   * - CLK
+     - digital
+     - input
+     - 0 to VDDD
+     - Sample clock, 200 MHz; hold it low in power-down
+   * - D[9:0]
+     - digital
+     - input
+     - 0 to VDDD
+     - Offset-binary code, registered on the rising edge of CLK
+   * - RST_N
+     - digital
+     - input
+     - 0 to VDDD
+     - Asynchronous reset, active low; clears every coefficient
+   * - PD
+     - digital
+     - input
+     - 0 to VDDD
+     - Power-down, active high, asynchronous
+   * - CAL_EN
+     - digital
+     - input
+     - 0 to VDDD
+     - Coefficient updates on (1) or frozen (0); the correction is always applied
+   * - IREF
+     - analog
+     - input
+     - about 0.85 V
+     - 62.5 uA reference current, sunk by the bias diode, also in power-down
+   * - OUTP, OUTN
+     - analog
+     - output
+     - VDDA - 0.25 V to VDDA
+     - Differential output, V(OUTP) - V(OUTN) = 0.391 mV x (D - 511.5) at nominal resistance
+
+Timing
+------
+
+D is registered on the rising edge of CLK. The analog output follows D by three clock periods plus the switch drivers' delay of about 0.7 ns at tt. The logic's outputs to the drivers change at least 1.5 ns after the CLK pin's edge, because the drivers retime them on that same edge.
+
+Calibration samples the output in one period of every four. When the sampled code lies on the string's 16-LSB grid (D[3:0] = 0), the comparator judges the held output against the reference two periods later, and the coefficient of level D[9:6] moves by one step. With uniformly distributed codes one sample in sixteen is on the grid, so the loop makes 3.1 million decisions a second at 200 MS/s.
+
+Power-down is asynchronous. PD high stops the logic's clock and the drivers' clock tree, cuts the cells and the reference, and keeps IREF flowing in its diode, so the pin never floats. The coefficients and the gear are kept. After PD falls, coefficient updates stay blocked for 512 clocks while the cell currents return, and the output is within 1 LSB of its final value after the wake-up time of the table. RST_N clears the coefficients, the gear and every pipeline register, and seeds the dither. Drive RST_N from high to low: the gear register resets on its falling edge.
+
+Electrical characteristics
+--------------------------
+
+Each row gives the specification's limit, the worst figure over the corners or mismatch samples that its row names, where it occurred, and where the figure comes from. "Extracted" means the drawn MSB core's extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads. The model rows take their parameters from block simulations at the same corner and mismatch seed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 16 16 24
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Resolution, sample rate
+     - 10 bit, 200 MS/s
+     -
+     -
+     - design
+   * - Full-scale differential swing (peak to peak)
+     -
+     - 0.379, 0.408, 0.440 V
+     - ff_hot, tt, ss_cold
+     - top bench ramp gain (0.948, 1.021, 1.099), extracted
+   * - Calibrated INL at most 1.0 LSB, share of 200 seeds
+     - at least 95%
+     - 100% (worst seed 0.94 LSB)
+     - ss_cold, seed 16
+     - model
+   * - INL before calibration, 200 seeds
+     -
+     - 0.10 to 0.45 LSB (median 0.20)
+     - ss_cold
+     - model
+   * - INL after calibration, 200 seeds
+     -
+     - 0.13 to 0.94 LSB (median 0.40, 95th percentile 0.66)
+     - ss_cold
+     - model
+   * - Calibrated INL at most 0.5 LSB (stretch)
+     - at least 95%
+     - 73.5%, missed
+     - ss_cold
+     - model
+   * - Calibrated SFDR, 17/128 fs
+     - at least 60 dB
+     - 67.58 dB
+     - tt, seed 16
+     - model, 20 seeds a corner
+   * - Calibrated SFDR, 57/128 fs (stretch)
+     - at least 55 dB
+     - 67.59 dB
+     - tt, seed 16
+     - model, 20 seeds a corner
+   * - Decisions until every coefficient stays within 0.25 LSB of final
+     - at most 65536
+     - 38559
+     - ss_cold, seed 64
+     - model, 200 seeds
+   * - The same after 16384 decisions idle at D = 512
+     -
+     - 39278
+     - ss_cold
+     - model, 200 seeds
+   * - Uncalibrated SFDR, model against extracted array, 17/128 fs over 128 samples
+     - at most 3 dB apart
+     - 3.5 to 24.3 dB apart, missed (array 48.5 to 70.2 dB, model 72.7 to 73.7 dB; ``make agreement`` on revision 3d436a2, outside CI)
+     -
+     - extracted array and model
+   * - Ramp INL, 128 points in steps of 8 codes, logic in the loop
+     - at most 1.0 LSB
+     - 0.0082 LSB
+     - tt
+     - whole circuit, extracted
+   * - Largest error of an 8-code ramp step
+     - at most 1.0 LSB
+     - 0.0296 LSB
+     - ss_cold
+     - whole circuit, extracted
+   * - Full-scale step settling to 0.5 LSB
+     - at most 4 ns
+     - 2.459 ns
+     - ss_cold
+     - array, extracted
+   * - Wake-up to within 1 LSB after PD falls
+     - at most 2 us
+     - 485 ns
+     - ss_cold
+     - whole circuit, extracted
+   * - Power-down current, logic leakage included
+     - at most 10 uA
+     - 7.86 uA (analog 0.707 uA, logic 1.15 x 6.22 uA)
+     - ff_hot
+     - whole circuit and OpenSTA on the synthesised logic
+   * - Analog power, 200 MS/s, codes alternating 0 and 1023
+     - at most 24 mW
+     - 9.491 mW
+     - tt
+     - whole circuit, extracted
+   * - Comparator offset sigma, 30 mismatch samples
+     - at most 2 mV
+     - 1.602 mV
+     - ff_hot
+     - comparator with preamplifier
+   * - Comparator noise at its input, estimate
+     -
+     - 0.21 to 0.30 mV rms (0.84 to 1.56 LSB at the output)
+     - ss_cold to ff_hot
+     - .noise of the preamplifier plus kT/C of the hold capacitors
+
+The power-down row adds 1.15 times OpenSTA's leakage of the synthesised logic at ff_100C_1v95. The first routed run of the logic through the stock flow (``logic/flow.py``, outside CI) read 11.90 uA of leakage at ff_100C_1v95, above 1.15 times the synthesised figure, because the flow added about 360 buffers while it tried to close timing that does not close yet (``signoff/pending``). With that figure the power-down current would be 12.6 uA, above the limit, so the logic's timing and its buffering are the open work that this row depends on.
+
+Note that the model's calibrated SFDR carries no dynamic mismatch. The extracted array's uncalibrated SFDR at 17/128 fs reads 48.5 to 70.2 dB over three seeds at each corner (agreement bench), limited by second and fourth harmonics that the switching's mismatch makes and that calibration, which corrects static errors, does not remove. For the spectrum, the array's figure is the better guide.
+
+The full-scale swing differs between corners because the loads are on-chip poly resistors. The string is the same poly and its current comes from the same bias, so the reference scales with the output and calibration is unaffected.
+
+Calibration
+-----------
+
+Calibration runs in the background whenever CAL_EN is high. Each of the sixteen MSB levels, level zero included, has a coefficient h of 16 bits with 9 fraction bits. The correction applied to a code of level m is c = floor(h[m] + u), where u is a fresh 9-bit fraction from a 16-bit LFSR every clock, so the mean correction equals h itself. Each decision moves h by 2^-6 LSB for the first 128 updates of each level in turn, from level 0 to level 15, and by 2^-9 LSB after that. The gear survives power-down. A comparator offset shifts every coefficient alike and does not appear as INL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - Decisions to settle, 200 seeds at ss_cold
+     - 26051 to 38559 (worst seed 64), about 12 ms of uniformly distributed codes
+     - model
+   * - Comparator offset referred to the output, 200 seeds at ss_cold
+     - -13.0 to +11.3 LSB
+     - model, block simulations of each seed
+   * - Comparator noise referred to the output, estimate
+     - 0.84 to 0.88 LSB rms at ss_cold, 1.17 at tt, 1.56 at ff_hot
+     - model, block simulations
+   * - Dither's cost in SNR
+     - about 4.8 dB against a plain 10-bit quantiser
+     - the correction's error variance, 1/12 + 1/6 LSB squared
+
+In the model the MSB cells, each 64 fingers of the fine unit, match to about 0.08%, so the uncalibrated INL is already 0.10 to 0.45 LSB at ss_cold. Calibration ties each level to a tap of the string, and the calibrated INL then follows the string, the loads and the fine section's gain against the string, which leaves a sawtooth within each level (INL plot below). The calibrated INL is 0.13 to 0.94 LSB, inside the 1.0 LSB limit on every seed, but above the uncalibrated figure on most. The coefficients also absorb the comparator's offset, up to 13 LSB referred to the output over these seeds, which never appears as INL.
+
+After a reset with CAL_EN low every coefficient is zero, and you measure the uncalibrated DAC.
+
+Power and area
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - Analog power at 200 MS/s, tt
+     - 9.491 mW
+     - power bench, whole circuit
+   * - Power-down current, ff_hot
+     - 7.86 uA
+     - pd bench
+   * - Drawn MSB core
+     - 470.1 x 71.0 um, 33376 um2
+     - layout/msb_core.tcl
+   * - Logic core after the stock flow
+     - 42981 um2, first routed run, outside CI
+     - flow bench
+
+The logic's dynamic power is not simulated.
+
+Calibration logic
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Run
+   * - Logic bench, every output and coefficient against the model at every period
+     - 0 mismatches in 98888 periods, 3626 decisions
+     - CI run of fc37aa2
+   * - Unknown output bits after reset, RTL and synthesised netlist with the kit's cell models
+     - 0
+     - reset test of ``logic/reset_test.py``, outside that CI run
+   * - Routing violations, stock OpenROAD flow (sky130hd)
+     - 0
+     - first routed run, outside CI
+   * - Worst slack with a 5% derate, slow and fast Liberty
+     - -1.862 ns (ss_n40C_1v60 setup), -0.190 ns (ff_n40C_1v95 hold), not met
+     - first routed run, outside CI
+   * - Earliest output change after the CLK edge, fast corner
+     - 1.31 ns, against the 1.5 ns the drivers need
+     - first routed run, outside CI
+
+Plots
+-----
+
+Each plot names its run under it. The model plots show ss_cold seed 16, the seed with the largest calibrated INL of that run. The plots are made by ``doc/plots.py`` from the run's folders.
+
+.. image:: inl.png
+
+.. image:: spectrum.png
+
+.. image:: convergence.png
+
+.. image:: step.png
+
+.. image:: wake.png
+
+.. image:: msb_core_layout.png

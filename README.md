@@ -24,32 +24,39 @@ Sylca is a 10-bit, 200 MS/s current-steering transmit DAC hard macro for the I/Q
 
 ## Results
 
-All figures below come from the clean-clone run of `bash .ci/run` on revision a27e915 (2026-12-20, 20.8 minutes on 8 cores, 118.6 CPU-minutes, exit 0 with SIGNOFF OPEN), which runs `signoff run` on `signoff/msb_core.toml` and `signoff/sylca.toml`. Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The MSB core is drawn, and every bench that holds it (array_step, wake, pd, power, top, loop, preset) simulates its extracted netlist, capacitance only. The other blocks are schematics with estimated wire loads.
+The figures below come from the clean-clone run of `bash .ci/run` on revision fc37aa2 (2026-12-20, 27.5 minutes on 8 cores, 137.0 CPU-minutes, exit 0 with SIGNOFF OPEN), which runs `signoff run` on `signoff/msb_core.toml` and `signoff/sylca.toml`, unless a row names another run. Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The MSB core is drawn, and every bench that holds it (array_step, wake, pd, power, top, loop, preset) simulates its extracted netlist, capacitance only. The other blocks are schematics with estimated wire loads. The model rows take their parameters from block simulations at the same corner and mismatch seed (`benches/model_blocks.py`). The datasheet, `doc/datasheet.rst`, gives every figure with its conditions and plots.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| Ramp INL, whole circuit with the logic in the loop | at most 1.0 LSB | 0.0084 LSB | tt | transistors, extracted core |
-| Ramp DNL of an 8-code step, whole circuit | at most 1.0 LSB | 0.028 LSB (from 0.005 to 0.028) | all three | transistors, extracted core |
-| Full-scale step settling to 0.5 LSB, array | at most 4 ns | 2.459 ns (from 1.345 to 2.459) | all three | transistors, extracted core |
-| Full-scale step settling to 0.5 LSB, core alone | at most 4 ns | 1.14 ns (from 0.903 to 1.14) | all three | extracted core |
-| Wake-up to 1 LSB after PD falls | at most 2 us | 485 ns (from 435 to 485) | all three | transistors, extracted core |
+| Calibrated INL at most 1.0 LSB | 95% of 200 seeds | 100% (worst 0.94 LSB) | ss_cold | model |
+| Calibrated SFDR, 17/128 fs | at least 60 dB | 67.58 dB | tt, seed 16 | model, 20 seeds a corner |
+| Coefficients within 0.25 LSB of final | at most 65536 decisions | 38559 | ss_cold, seed 64 | model, 200 seeds |
+| Uncalibrated SFDR, model against extracted array | at most 3 dB | 3.5 to 24.3 dB apart, missed (array 48.5 to 70.2 dB, model 72.7 to 73.7 dB; `make agreement` on revision 3d436a2, outside CI) | | extracted array and model |
+| Ramp INL, whole circuit with the logic in the loop | at most 1.0 LSB | 0.0082 LSB | tt | transistors, extracted core |
+| Ramp DNL of an 8-code step, whole circuit | at most 1.0 LSB | 0.0296 LSB (from 0.0041) | all three | transistors, extracted core |
+| Full-scale step settling to 0.5 LSB, array | at most 4 ns | 2.459 ns (from 1.345) | all three | transistors, extracted core |
+| Full-scale step settling to 0.5 LSB, core alone | at most 4 ns | 1.14 ns (from 0.903) | all three | extracted core |
+| Wake-up to 1 LSB after PD falls | at most 2 us | 485 ns (from 435) | all three | transistors, extracted core |
 | Power-down current with the logic's leakage | at most 10 uA | 7.86 uA (analog 0.707 uA, logic 1.15 x 6.22 uA) | ff_hot | transistors and OpenSTA |
-| Analog power at 200 MS/s | at most 24 mW | 9.49 mW | tt | transistors, extracted core |
-| Comparator offset sigma, 30 mismatch samples | at most 2 mV | 1.396 mV (from 1.200 to 1.396) | all three | transistors |
-| Calibrated INL, SFDR, convergence, model agreement | see the specification | not built yet | | model |
-| Logic bench, reset test, flow | see the specification | not built yet | | logic |
+| Analog power at 200 MS/s | at most 24 mW | 9.491 mW | tt | transistors, extracted core |
+| Comparator offset sigma, 30 mismatch samples | at most 2 mV | 1.602 mV (from 1.343) | all three | transistors |
+| Logic against the model, every period | 0 mismatches | 0 | | Icarus |
+| Unknown output bits after reset, RTL and synthesised netlist | 0 | 0 | | Icarus |
+| Routing violations, stock OpenROAD flow | 0 | 0 (first routed run, outside CI) | | OpenROAD |
+| Worst slack, slow and fast Liberty, 5% derate | at least 0 ns | -1.862 ns slow, -0.190 ns fast, missed (same run) | | OpenSTA on the routed netlist |
 
-The project's own rows hold these checks at all three corners, each met with 0 in that run:
+The project's own rows hold these checks, each met with 0 in that run:
 
 | Row | What it checks | Bench |
 |---|---|---|
-| loop_sign | idle at D = 512 with calibration on from reset, DEC takes both values in decisions 49 to 64, so a loop of the wrong sign would run away | loop, whole circuit with the logic |
-| preset_sign | every coefficient preset to -8 and then +8 LSB, D = 64 and then 960 sampled with the opposite code in the other three periods, and every one of the 16 decisions has the right sign | preset, whole circuit with the logic |
-| sense_errors | eight full-range tap changes (taps 4 and 60) with the DAC 2 LSB above or below the reference, no wrong decision | sense, reference, S/H and comparator |
+| loop_sign | idle at D = 512 with calibration on from reset, DEC takes both values in decisions 49 to 64, so a loop of the wrong sign would run away | loop, whole circuit with the logic, three corners |
+| preset_sign | every coefficient preset to -8 and then +8 LSB, D = 64 and then 960 sampled with the opposite code in the other three periods, and every one of the 16 decisions has the right sign | preset, whole circuit with the logic, three corners |
+| sense_errors | eight full-range tap changes (taps 4 and 60) with the DAC 2 LSB above or below the reference, no wrong decision | sense, reference, S/H and comparator, three corners |
+| inl_cal_seeds | calibrated INL at most 1.0 LSB on each of two seeds at ss_cold (0.32 and 0.62 LSB), the short run that the fine section's planted fault aims at | model_seed |
 
-The core row comes from `signoff run signoff/msb_core.toml` in the same CI run, which also passes DRC in KLayout and Magic and LVS in netgen, and ends in SIGNOFF PASS. The open items are listed in `signoff/pending`, which `make check` prints. One of them is a failure at the crossings of the supply, temperature and process ranges, which `make crossings` runs outside CI (see `doc/crossings.rst`): the sense bench reads two wrong decisions of eight when hot with the passives high. The remaining open items are the model, the agreement, the logic's bench, reset test and flow, and two planted faults.
+The planted faults are caught in the same run: VREFP and VREFN exchanged between the reference and the S/H (row sense_errors), one cell's OUTP and OUTN straps exchanged in the drawn core (LVS), bit 3 of the fine section built from sixteen units (row inl_cal_seeds, 8.4 and 11.3 LSB) and the update's sign reversed for level 11 (row logic_bench, 98849 periods of 98888 wrong). The core row comes from `signoff run signoff/msb_core.toml`, which also passes DRC in KLayout and Magic and LVS in netgen, and ends in SIGNOFF PASS. The open items are listed in `signoff/pending`, which `make check` prints. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (see `doc/crossings.rst`), and every block passes there.
 
-Note these weak points of this revision. The fine unit's spread reads 0.73% at ss_cold against 0.75%. After a full-range tap change at ss_cold a decision is still shifted by about +1.2 or -0.4 LSB at the DAC output, depending on the direction of the change, and the model must carry that shift. The loop bench keeps the default tolerances, because the comparator's latch needs them, and is the longest run of CI, 13.0 to 14.3 CPU-minutes at each corner with every core busy.
+Note these weak points of this revision. The fine unit's spread reads 0.73% at ss_cold against 0.75%. After a full-range tap change at ss_cold a decision is still shifted by about +1.2 or -0.4 LSB at the DAC output, depending on the direction of the change, and the model carries that shift. The calibrated INL is above the uncalibrated INL on most seeds (datasheet, calibration). The loop bench keeps the default tolerances, because the comparator's latch needs them, and is the longest run of CI, about 15 CPU-minutes at each corner with every core busy.
 
 ## Matching and correction range
 
@@ -64,16 +71,16 @@ The mismatch bench reads every spread in one operating point, 30 fixed-seed samp
 | load_match, output load | at most 0.60% | 0.543% | 0.543% | 0.543% |
 | segment_match, string segment, spread of 64 a sample | at most 0.60% | 0.445% | 0.445% | 0.445% |
 
-The coefficients saturate at plus and minus 32 LSB. The table below refers the comparator's offset to the DAC output through the S/H gain of the sense bench, and takes the static terms (loads, replica and string against the fine section, the sum of 15 MSB cells) from the coefficient that the mismatch bench computes at levels 0 and 15 in each sample, without the comparator.
+The coefficients saturate at plus and minus 32 LSB. The table below refers the comparator's offset to the DAC output through the S/H gain of the sense bench, and takes the static terms (loads, replica and string against the fine section, the sum of 15 MSB cells) from the coefficient that the mismatch bench computes at level 0 in each sample, without the comparator.
 
 | Term | Sigma (LSB) | 3 sigma (LSB) | Source |
 |---|---|---|---|
-| Comparator offset, 1.396 mV over the S/H gain 0.519 and the 0.371 mV LSB (ff_hot) | 7.26 | 21.8 | comp_offset and sense rows |
+| Comparator offset, 1.602 mV over the S/H gain 0.518 and the 0.3705 mV LSB (ff_hot) | 8.35 | 25.0 | comp_offset and sense rows |
 | Static error at level 0, mean +0.66 LSB (ff_hot) | 3.02 | 9.1 | mismatch bench |
-| Root sum of squares plus the mean | 7.86 | 24.3 of 32 |  |
-| Linear sum plus the mean |  | 31.6 of 32 |  |
+| Root sum of squares plus the mean | 8.88 | 27.3 of 32 |  |
+| Linear sum plus the mean |  | 34.7 of 32 |  |
 
-The worst corner is ff_hot, where the S/H gain is lowest. At tt the two totals are 20.3 and 27.2 LSB, and at ss_cold 18.3 and 24.8 LSB. The root sum of squares stays inside the plan's 26 LSB. The linear sum leaves 0.4 LSB at ff_hot, because the S/H gain is 0.52 to 0.57 rather than the plan's 0.8, and the comparator alone takes 21.8 LSB. Note that with m=64 and mult=64 the kit scales a cell's mismatch as 64 separate fingers, so the schematic and the extracted core give the MSB cells the spread of 64 units.
+The worst corner is ff_hot, where the S/H gain is lowest and the offset largest. At tt the two totals are 22.6 and 29.8 LSB, and at ss_cold 20.1 and 27.0 LSB. The root sum of squares stays inside the range at every corner, but at ff_hot it exceeds the plan's 26 LSB, and the linear sum exceeds the range by 2.7 LSB. Two figures moved against the plan: the S/H gain is 0.52 to 0.56 rather than 0.8, and the comparator's offset sigma reads 1.34 to 1.60 mV from the plain deck that signoff now runs, rather than the plan's 1.2 mV (the earlier Python search read 1.20 to 1.40 mV with other mismatch draws, see `doc/design_notes.rst`). In the model, the largest offset over the 200 seeds at ss_cold is 13.0 LSB at the output, and every seed converges. Note that with m=64 and mult=64 the kit scales a cell's mismatch as 64 separate fingers, so the schematic and the extracted core give the MSB cells the spread of 64 units.
 
 ## Pins
 
@@ -102,7 +109,7 @@ The analog output follows D by three clock periods plus the drivers' delay (abou
 | switch_driver | circuits/switch_driver.spice | master-slave latch, outputs crossing high at the switch gates (the dissertation's section 5.2.2) |
 | clock_tree | circuits/clock_tree.spice | gated root and four leaves for the 22 drivers |
 | loads | circuits/loads.spice | two 26 x 27.3 um res_generic_po resistors of 50.7 ohm at tt |
-| ref_dac | circuits/ref_dac.spice | 66 segments of the loads' geometry, two of them above tap 0 so the reference's common mode matches the DAC output's, a 16-unit replica, two PMOS tap trees |
+| ref_dac | circuits/ref_dac.spice | 66 segments of the loads' geometry, two of them above tap 0 so the reference's common mode matches the DAC output's, a 16-unit replica, two PMOS tap trees of 3 um switches |
 | sample_hold | circuits/sample_hold.spice | bottom-plate sampling on 200 fF MIM capacitors, CLK-timed hold (the dissertation's section 5.4) |
 | comparator | circuits/comparator.spice | two-stage resistor-loaded NMOS preamplifier at 20 uA a side, StrongARM latch, SR latch |
 | sense_path | circuits/sense_path.spice | wiring of ref_dac, sample_hold and comparator |
@@ -141,8 +148,8 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 | circuits/ | one SPICE subcircuit a block, and the parents `array`, `sense_path` and `sylca` |
 | benches/ | ngspice decks, their post scripts, the command benches and the crossings run |
 | layout/ | the Magic Tcl script of the drawn core, its extraction and finger merge, and the plot script |
-| logic/ | the calibration logic in SystemVerilog, its d_cosim wrapper, synthesis and leakage scripts |
-| model/ | measurement code (and, later, the Python model) |
+| logic/ | the calibration logic in SystemVerilog, its d_cosim wrapper, testbenches, synthesis, leakage, reset test and the stock OpenROAD flow's script and configuration |
+| model/ | the behavioural model of the DAC (`dac.py`, the dissertation's chapter 3), the calibration loop bit for bit with the RTL (`calibration.py`), the calibrated figures (`figures.py`), and measurement code |
 | signoff/ | the configurations, the copies of the locked limits, and the open items |
-| tests/ | pytest, and the planted faults in tests/faults/ |
-| doc/ | design review, design notes, crossings, the core's layout plot |
+| tests/ | pytest, its inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | datasheet and its plots (made by `doc/plots.py`), design review, design notes, crossings |
