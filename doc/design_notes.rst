@@ -201,3 +201,8 @@ Model and array apart on the uncalibrated spectrum
 --------------------------------------------------
 
 The agreement bench (``make agreement``, run on revision 3d436a2 with ``benches/agreement.py`` as in the next commit) read the extracted array's uncalibrated SFDR for the 17/128 fs tone over 128 samples at 48.5 to 70.2 dB over three seeds at each corner, and the model's at 72.7 to 73.7 dB, which is the codes' own limit. The difference was 3.5 to 24.3 dB against the 3 dB allowed, with sample 2 the worst at every corner (24.3 dB at ss_cold). The array's largest spur is the second or fourth harmonic in every run, and it moves with the seed by about 6 dB (sigma), while the model's barely moves. A nominal array run at tt showed the second harmonic matching about 6.6 ps of difference between rising and falling steps. The model carries static cell currents, switched capacitance and code-dependent output impedance, but no dynamic mismatch, so it misses the even harmonics that the switching's mismatch makes. The next step is the dissertation's dynamic current model (section 3.3.1, eqs. 3.5 to 3.7), with each cell's charge error for a rising and for a falling step taken from a transient of the array at the run's seed. The array transient also costs 8 to 10 CPU-minutes a run (121k Newton iterations at tt with a 25 ps step cap), which puts the nine runs of the row at 80 to 90 CPU-minutes, so the bench runs outside CI until it is cheaper, and the row stays in ``signoff/pending``.
+
+Logic timing and leakage in the stock flow
+------------------------------------------
+
+The first routed run of cal_logic through the stock OpenROAD flow (``logic/flow.py`` as first written, sky130hd, corners slow and fast, 5% derate, outside CI) routed with no violation but missed setup at ss_n40C_1v60 by 1.862 ns (ss_100C_1v60 by 0.972 ns) and hold at ff_n40C_1v95 by 0.190 ns, and the earliest output changed 1.31 ns after the CLK pin's edge against the 1.5 ns the drivers need. The read stage, a 16:1 AND-OR read of the coefficient latches followed by the 9-bit carry of the fraction and the dither, took about 5.9 ns at the slow corner, so the plan's estimate that the carry fits after the read does not hold there. The flow's timing repair then added about 252 buffers and 110 clock buffers, most of them clkbuf_16, and the routed netlist leaked 11.90 uA at ff_100C_1v95 against 6.22 uA for the synthesised one. The run took 853 CPU-seconds, 648 of them in detailed routing. The fix under way registers the coefficient's fraction and the dither after the read and forms the carry with F in the next stage, keeps every output cycle-identical, and bounds the clock tree's buffers. Until it lands, the flow runs outside CI and its rows stay in ``signoff/pending``.
