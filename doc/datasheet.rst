@@ -205,7 +205,7 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - ss_cold to ff_hot
      - .noise of the preamplifier plus kT/C of the hold capacitors
 
-The power-down row adds 1.15 times OpenSTA's leakage of the synthesised logic at ff_100C_1v95. The first routed run of the logic through the stock flow (``logic/flow.py``, outside CI) read 11.90 uA of leakage at ff_100C_1v95, above 1.15 times the synthesised figure, because the flow added about 360 buffers while it tried to close timing that does not close yet (``signoff/pending``). With that figure the power-down current would be 12.6 uA, above the limit, so the logic's timing and its buffering are the open work that this row depends on.
+The power-down row adds 1.15 times OpenSTA's leakage of the synthesised logic at ff_100C_1v95. The first routed run of the logic through the stock flow (a flow script not yet in the repository, outside CI) read 11.90 uA of leakage at ff_100C_1v95, above 1.15 times the synthesised figure, because the flow added about 360 buffers while it tried to close timing that does not close yet (``signoff/pending``). With that figure the power-down current would be 12.6 uA, above the limit, so the logic's timing and its buffering are the open work that this row depends on.
 
 Note that the model's calibrated SFDR carries no dynamic mismatch. The extracted array's uncalibrated SFDR at 17/128 fs reads 48.5 to 70.2 dB over three seeds at each corner (agreement bench), limited by second and fourth harmonics that the switching's mismatch makes and that calibration, which corrects static errors, does not remove. For the spectrum, the array's figure is the better guide.
 

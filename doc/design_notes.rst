@@ -205,4 +205,4 @@ The agreement bench (``make agreement``, run on revision 3d436a2 with ``benches/
 Logic timing and leakage in the stock flow
 ------------------------------------------
 
-The first routed run of cal_logic through the stock OpenROAD flow (``logic/flow.py`` as first written, sky130hd, corners slow and fast, 5% derate, outside CI) routed with no violation but missed setup at ss_n40C_1v60 by 1.862 ns (ss_100C_1v60 by 0.972 ns) and hold at ff_n40C_1v95 by 0.190 ns, and the earliest output changed 1.31 ns after the CLK pin's edge against the 1.5 ns the drivers need. The read stage, a 16:1 AND-OR read of the coefficient latches followed by the 9-bit carry of the fraction and the dither, took about 5.9 ns at the slow corner, so the plan's estimate that the carry fits after the read does not hold there. The flow's timing repair then added about 252 buffers and 110 clock buffers, most of them clkbuf_16, and the routed netlist leaked 11.90 uA at ff_100C_1v95 against 6.22 uA for the synthesised one. The run took 853 CPU-seconds, 648 of them in detailed routing. The fix under way registers the coefficient's fraction and the dither after the read and forms the carry with F in the next stage, keeps every output cycle-identical, and bounds the clock tree's buffers. Until it lands, the flow runs outside CI and its rows stay in ``signoff/pending``.
+The first routed run of cal_logic through the stock OpenROAD flow (a first flow script, not yet in the repository, sky130hd, corners slow and fast, 5% derate, outside CI) routed with no violation but missed setup at ss_n40C_1v60 by 1.862 ns (ss_100C_1v60 by 0.972 ns) and hold at ff_n40C_1v95 by 0.190 ns, and the earliest output changed 1.31 ns after the CLK pin's edge against the 1.5 ns the drivers need. The read stage, a 16:1 AND-OR read of the coefficient latches followed by the 9-bit carry of the fraction and the dither, took about 5.9 ns at the slow corner, so the plan's estimate that the carry fits after the read does not hold there. The flow's timing repair then added about 252 buffers and 110 clock buffers, most of them clkbuf_16, and the routed netlist leaked 11.90 uA at ff_100C_1v95 against 6.22 uA for the synthesised one. The run took 853 CPU-seconds, 648 of them in detailed routing. The fix under way registers the coefficient's fraction and the dither after the read and forms the carry with F in the next stage, keeps every output cycle-identical, and bounds the clock tree's buffers. Until it lands, the flow runs outside CI and its rows stay in ``signoff/pending``.

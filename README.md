@@ -24,7 +24,7 @@ Sylca is a 10-bit, 200 MS/s current-steering transmit DAC hard macro for the I/Q
 
 ## Results
 
-The figures below come from the clean-clone run of `bash .ci/run` on revision fc37aa2 (2026-12-20, 27.5 minutes on 8 cores, 137.0 CPU-minutes, exit 0 with SIGNOFF OPEN), which runs `signoff run` on `signoff/msb_core.toml` and `signoff/sylca.toml`, unless a row names another run. Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The MSB core is drawn, and every bench that holds it (array_step, wake, pd, power, top, loop, preset) simulates its extracted netlist, capacitance only. The other blocks are schematics with estimated wire loads. The model rows take their parameters from block simulations at the same corner and mismatch seed (`benches/model_blocks.py`). The datasheet, `doc/datasheet.rst`, gives every figure with its conditions and plots.
+The figures below come from the clean-clone run of `bash .ci/run` on revision fc37aa2 (2026-12-20, 27.5 minutes on 8 cores, 137.0 CPU-minutes, exit 0 with SIGNOFF OPEN), which runs `signoff run` on `signoff/msb_core.toml` and `signoff/sylca.toml`, unless a row names another run. The clean-clone run of revision 507a465, which adds the reset test, gave the same figures and 0 unknown output bits after reset (27.5 minutes, 133.3 CPU-minutes, exit 0 with SIGNOFF OPEN). Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The MSB core is drawn, and every bench that holds it (array_step, wake, pd, power, top, loop, preset) simulates its extracted netlist, capacitance only. The other blocks are schematics with estimated wire loads. The model rows take their parameters from block simulations at the same corner and mismatch seed (`benches/model_blocks.py`). The datasheet, `doc/datasheet.rst`, gives every figure with its conditions and plots.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
@@ -135,9 +135,9 @@ Run the tests, which build everything from source (logic, stimuli, the drawn cor
 make check
 ```
 
-`.ci/run` calls `make check` and prints the CPU time of every process it waited for. Three clean-clone runs of the same benches on an 8-core machine of this kind took 107.7 CPU-minutes (revision 54d95e6, 19.7 minutes), 118.6 CPU-minutes (a27e915, 20.8 minutes) and 92.5 CPU-minutes (c31e396, with the full environment and an empty HOME), all with the same figures. The longest single runs are the loop bench (13.0 to 14.3 CPU-minutes at each corner in the last run), the top bench (5.9 to 6.5) and the wake bench (5.4 to 5.8).
+`.ci/run` calls `make check` and prints the CPU time of every process it waited for. The last clean-clone run, of revision 507a465 with an empty HOME on an 8-core machine of this kind, took 133.3 CPU-minutes and 27.5 minutes; the run of fc37aa2 took 137.0. That is within the project's 180 CPU-minutes, but the flow and the agreement bench are not in it yet, and the transistor benches alone take about 110 CPU-minutes. The longest single runs are the loop bench (about 15 CPU-minutes at each corner with every core busy), the top bench (6 to 7) and the wake bench (5 to 6). The 240 model runs take 26 CPU-minutes together, at most 9.3 CPU-seconds each.
 
-While you design, run one bench at one corner, for example `signoff sim signoff/sylca.toml array_step --corner tt`. `make layout` writes the drawn core to `build/gds/msb_core.gds` and its extracted netlist to `build/layout/msb_core.spice`. `make crossings` runs each block's shortest bench at six crossings of the ranges, outside CI, and writes `build/crossings/table.md` (about 60 CPU-minutes). Two developer decks stay outside the sign-off configuration, because no row reads them: `benches/sense_chain.sp` (reference, S/H and comparator at grid codes) and `benches/logic_smoke.sp` (the logic in co-simulation). `make -C logic check` runs the logic's own Icarus testbench, which pytest also runs.
+While you design, run one bench at one corner, for example `signoff sim signoff/sylca.toml array_step --corner tt`. `make layout` writes the drawn core to `build/gds/msb_core.gds` and its extracted netlist to `build/layout/msb_core.spice`. `make crossings` runs each block's shortest bench at six crossings of the ranges, outside CI, and writes `build/crossings/table.md` (about 60 CPU-minutes). `make agreement` runs the agreement bench, three seeds at each corner, outside CI (8 to 10 CPU-minutes a run), into `build/agreement/`. Two developer decks stay outside the sign-off configuration, because no row reads them: `benches/sense_chain.sp` (reference, S/H and comparator at grid codes) and `benches/logic_smoke.sp` (the logic in co-simulation). `make -C logic check` runs the logic's own Icarus testbench, which pytest also runs.
 
 `signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`, with its best figure and reason, and the check passes while that holds. `SIGNOFF FAIL` fails the check.
 
