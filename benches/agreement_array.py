@@ -17,7 +17,7 @@ import spectrum  # noqa: E402
 CYCLES = 17
 SAMPLES = 128
 PERIOD = 5e-9
-LEAD_PERIODS = 3
+RUN_IN_PERIODS = 3
 # Each sample is the mean over one whole period that starts this long after
 # the latching CLK edge at the tree input. The output starts to move 0.44 ns
 # after the edge at ff_hot, 0.64 ns at tt and 1.0 ns at ss_cold, so each
@@ -102,9 +102,9 @@ def line_bits(code):
 
 
 def sequence():
-    """Codes in the order they are latched: the lead-in, then the record."""
+    """Codes in the order they are latched: the run-in, then the record."""
     codes = spectrum.tone_codes(CYCLES, SAMPLES)
-    return np.concatenate((codes[-LEAD_PERIODS:], codes))
+    return np.concatenate((codes[-RUN_IN_PERIODS:], codes))
 
 
 def write_vectors(path, codes):
@@ -201,9 +201,9 @@ def run_ngspice(deck, run_folder):
 
 def period_means(time, clock, output, periods, vddd):
     """Mean output over each period of the record, from its latching edge plus the window delay."""
-    # Find the latching edges of the record, after the lead-in
+    # Find the latching edges of the record, after the run-in
     edges = measure.rising_edges(time, clock, 0.5 * vddd)
-    first = LEAD_PERIODS
+    first = RUN_IN_PERIODS
     if edges.size < periods + first + 1:
         raise SystemExit(f"agreement_array: {edges.size} clock edges, the record needs {periods + first + 1}")
     starts = edges[first:first + periods] + WINDOW_DELAY
