@@ -125,7 +125,7 @@ XREP16 TAP64 VBN VCASN VSSA fine_unit
 * VREFN tree over taps 0 to 63, addressed by A
 * Switches are 3 um. Wider ones reversed 2 LSB decisions after full-range tap
 * changes in the sense bench, 4 um ones when hot with the passives high and
-* 8 um ones at every corner.
+* 8 um ones at tt, ss_cold and ff_hot too.
 XMN1_0 N1_0 AT0 TAP0 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XMN1_1 N1_0 AC0 TAP1 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XMN1_2 N1_1 AT0 TAP2 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58

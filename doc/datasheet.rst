@@ -89,7 +89,7 @@ Pins
 Timing
 ------
 
-D is registered on the rising edge of CLK. The analog output follows D by three clock periods plus the switch drivers' delay of about 0.7 ns at tt. The logic's outputs to the drivers change at least 1.5 ns after the CLK pin's edge, because the drivers retime them on that same edge.
+D is registered on the rising edge of CLK. The analog output follows D by three clock periods plus the switch drivers' delay of about 0.7 ns at tt. The logic's outputs must change no earlier than 1.5 ns after the CLK pin's edge, because the drivers retime them on that same edge. The co-simulation holds them there; the first routed logic changes them after 1.31 ns at the fast corner, which is open (see Calibration logic).
 
 Calibration samples the output in one period of every four. When the sampled code lies on the string's 16-LSB grid (D[3:0] = 0), the comparator judges the held output against the reference two periods later, and the coefficient of level D[9:6] moves by one step. With uniformly distributed codes one sample in sixteen is on the grid, so the loop makes 3.1 million decisions a second at 200 MS/s.
 

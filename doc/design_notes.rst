@@ -187,7 +187,7 @@ Wrong decisions at the hot crossings
 The sense bench read 2 wrong decisions of 8 at the crossings ss_hot and ff_hot_rhigh (``make crossings``), both times DEC = 1 where the DAC lay 2 LSB below the reference, with the comparator's inputs 0.46 to 0.47 mV (ss_hot) and 0.34 mV (ff_hot_rhigh) on the right side at the strobe. A probe of the same deck at ss_hot showed the input still moving by about 0.2 mV/ns at the strobe and both preamplifier stages a few nanoseconds behind it, so the decision followed the input's earlier, wrong-side value. Three changes were run:
 
 - COMP_CLK one period later (phase 1 in place of phase 0, DEC still 3.5 ns ahead of the write latch) removed the errors at ss_hot, but at ss_cold the held input had drifted to 139 uV on the wrong side by the later strobe, and 2 decisions were wrong there. Reverted.
-- Tap tree switches of 8 um in place of 4 um gave 2 wrong decisions at every corner, tt, ss_cold and ff_hot included, with margins of -32 to -555 uV.
+- Tap tree switches of 8 um in place of 4 um gave 2 wrong decisions at each of the five corners run (tt, ss_cold, ff_hot, ss_hot and ff_hot_rhigh), with margins of -32 to -555 uV.
 - Tap tree switches of 3 um gave no wrong decision at the three corners and the six crossings, with margins of 78 uV (ff_hot_low) to 441 uV (ff_hot_rhigh), against 95 to 458 uV before. This is the design now.
 
 The runs were made on copies of the project with ``signoff sim`` on the sense bench and are not kept. The crossing table in ``doc/crossings.rst`` comes from ``make crossings`` after the change.
