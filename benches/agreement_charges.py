@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import agreement_array as array  # noqa: E402
+from figures import timing_figures  # noqa: E402
 import measure  # noqa: E402
 import model_blocks  # noqa: E402
 
@@ -27,6 +28,7 @@ QUIET = (3.4e-9, 4.9e-9)
 CURRENT_SUM_TOLERANCE = 1e-3
 # Plausible ranges, SI units
 LINE_CURRENT_RANGE = (1.5e-6, 350e-6)
+INSTANT_RANGE = (0.1e-9, 3.4e-9)
 CHARGE_RANGE = (-2e-12, 2e-12)
 LOAD_RANGE = (35.0, 70.0)
 
@@ -143,6 +145,21 @@ def line_figures(states, charges, levels):
     return current, charges[rise] - charges[quiet], charges[fall] - charges[quiet]
 
 
+def line_instants(time, current, states, edges, levels):
+    """Rise and fall instants of one line after their latching edges.
+
+    Each instant is where the line's differential current passes half way
+    from the level before its latching edge to the level after it.
+    """
+    away, back = RUN_IN_PERIODS, RUN_IN_PERIODS + 1
+    instants = {}
+    for window in (away, back):
+        edge = edges[window]
+        crossing = measure.crossing_instant(time, current, edge, edge + QUIET[0], levels[window - 1], levels[window])
+        instants["rise" if states[window] else "fall"] = crossing - edge
+    return instants["rise"], instants["fall"]
+
+
 def check(name, values, limits):
     values = np.atleast_1d(values)
     if not np.all(np.isfinite(values)) or np.any(values < limits[0]) or np.any(values > limits[1]):
@@ -187,12 +204,14 @@ def main():
         quiet = (edges[0] + QUIET[0], edges[RUN_IN_PERIODS - 1] + QUIET[1])
         loads = [(vdd - level) / measure.average(time, current, *quiet)
                  for level, current in zip(hold, (load_p, load_n))]
-        lines, switched = [], np.zeros_like(time)
+        lines, instants, switched = [], [], np.zeros_like(time)
         for line, (outp, outn) in enumerate(probes):
             sink = [sum(sign * drains[name] for name, sign in side) for side in (outp, outn)]
             switched += sink[0] + sink[1]
             charges, levels = window_charges(time, sink[1] - sink[0], edges)
-            lines.append(line_figures([state[line] for state in states], charges, levels))
+            line_states = [state[line] for state in states]
+            lines.append(line_figures(line_states, charges, levels))
+            instants.append(line_instants(time, sink[1] - sink[0], line_states, edges, levels))
         array_sink = measure.average(time, sink_p + sink_n, *quiet)
         switch_sink = measure.average(time, switched, *quiet)
     except (OSError, ValueError) as failure:
@@ -204,6 +223,9 @@ def main():
     check("rise charges", rises, CHARGE_RANGE)
     check("fall charges", falls, CHARGE_RANGE)
     check("loads", loads, LOAD_RANGE)
+    rise_instants, fall_instants = (np.array(column) for column in zip(*instants))
+    check("rise instants", rise_instants, INSTANT_RANGE)
+    check("fall instants", fall_instants, INSTANT_RANGE)
 
     # Hand the figures to the model
     figures = {
@@ -213,6 +235,8 @@ def main():
         "load_n_ohm": loads[1],
         "rise_charge_c": rises.tolist(),
         "fall_charge_c": falls.tolist(),
+        "rise_instant_s": rise_instants.tolist(),
+        "fall_instant_s": fall_instants.tolist(),
         "hold_v": hold,
         "draws": draws,
         "cpu_s": seconds,
@@ -223,6 +247,10 @@ def main():
     odd = 0.5 * (rises - falls)[:MSB_LINES] * 1e15
     print(f"agreement_charges: MSB lines' odd part {odd.mean():.1f} fC mean, {odd.std():.2f} fC sigma; "
           f"even part {even.mean():.2f} fC mean, {even.std():.2f} fC sigma", file=sys.stderr)
+    timing = timing_figures(rise_instants, fall_instants)
+    print(f"agreement_charges: lines of 16 LSB or more switch {timing['instant_mean_ps']:.1f} ps after the CLK "
+          f"edge on average, spread by {timing['instant_spread_ps']:.2f} ps sigma in the worse direction, and "
+          f"{timing['instant_direction_ps']:.2f} ps apart between the directions", file=sys.stderr)
     print(f"charge_even_mean_fc = {even.mean():.3f}")
     print(f"charge_even_sigma_fc = {even.std():.3f}")
     print(f"charge_odd_sigma_fc = {odd.std():.3f}")

@@ -3,6 +3,10 @@
 * d_cosim hands a vector port to its node list most significant bit first,
 * so the input list runs from PRESET_SIGN down to CLK and the output list from A5 down to T0.
 * The bridges take ground as their reference and {vddd} as the logic swing.
+
+* Routed output delays of the logic
+.include $ROOT/benches/logic_delays.spice
+
 .subckt cal_logic_cosim CLK RST_N PD CAL_EN DEC D0 D1 D2 D3 D4 D5 D6 D7 D8 D9
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 F0 F1 F2 F3 F4 F5 F6
 + SAMPLE COMP_CLK A0 A1 A2 A3 A4 A5 PRESET PRESET_SIGN VDDD VSSD
@@ -17,15 +21,60 @@ Ainputs [PRESET_SIGN PRESET D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DEC CAL_EN PD RST_N CL
 * The output delay is 10 ps, not 1 ps. The analog step after each logic edge restarts
 * at a tenth of the step before it, and after a 1 ps delay it restarted near 0.1 ps.
 Alogic [preset_sign_in preset_in d9_in d8_in d7_in d6_in d5_in d4_in d3_in d2_in d1_in d0_in dec_in cal_en_in pd_in rst_n_in clk_in]
-+ [a5_out a4_out a3_out a2_out a1_out a0_out comp_clk_out sample_out
++ [a5_out a4_out a3_out a2_out a1_out a0_out comp_clk_out sample_next_out
 + f6_out f5_out f4_out f3_out f2_out f1_out f0_out
 + t14_out t13_out t12_out t11_out t10_out t9_out t8_out t7_out t6_out t5_out t4_out t3_out t2_out t1_out t0_out]
 + logic_core
 .model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sylca_cosim.vvp"] delay=10p
 
+* Delay the outputs to their routed times
+* Without these stages the outputs crossed half the swing at the pins 1.545 ns after
+* CLK did (10 fF load), so each stage adds the rest.
+Adelay_t0 t0_out t0_late output_stage
+Adelay_t1 t1_out t1_late output_stage
+Adelay_t2 t2_out t2_late output_stage
+Adelay_t3 t3_out t3_late output_stage
+Adelay_t4 t4_out t4_late output_stage
+Adelay_t5 t5_out t5_late output_stage
+Adelay_t6 t6_out t6_late output_stage
+Adelay_t7 t7_out t7_late output_stage
+Adelay_t8 t8_out t8_late output_stage
+Adelay_t9 t9_out t9_late output_stage
+Adelay_t10 t10_out t10_late output_stage
+Adelay_t11 t11_out t11_late output_stage
+Adelay_t12 t12_out t12_late output_stage
+Adelay_t13 t13_out t13_late output_stage
+Adelay_t14 t14_out t14_late output_stage
+Adelay_f0 f0_out f0_late output_stage
+Adelay_f1 f1_out f1_late output_stage
+Adelay_f2 f2_out f2_late output_stage
+Adelay_f3 f3_out f3_late output_stage
+Adelay_f4 f4_out f4_late output_stage
+Adelay_f5 f5_out f5_late output_stage
+Adelay_f6 f6_out f6_late output_stage
+Adelay_comp_clk comp_clk_out comp_clk_late strobe_stage
+Adelay_a0 a0_out a0_late address_stage
+Adelay_a1 a1_out a1_late address_stage
+Adelay_a2 a2_out a2_late address_stage
+Adelay_a3 a3_out a3_late address_stage
+Adelay_a4 a4_out a4_late address_stage
+Adelay_a5 a5_out a5_late address_stage
+.model output_stage d_buffer rise_delay={logic_output_delay - 1.545n} fall_delay={logic_output_delay - 1.545n} input_load=1f
+.model address_stage d_buffer rise_delay={logic_address_delay - 1.545n} fall_delay={logic_address_delay - 1.545n} input_load=1f
+.model strobe_stage d_buffer rise_delay={logic_strobe_delay - 1.545n} fall_delay={logic_strobe_delay - 1.545n} input_load=1f
+
+* Register SAMPLE on CLK
+* The stage stands for SAMPLE's flop. Its delay leaves out the 61 ps that the
+* input bridge and half the output bridge's edge add.
+Areset_invert rst_n_in reset_high reset_invert
+.model reset_invert d_inverter rise_delay=1p fall_delay=1p input_load=1f
+Asample sample_next_out clk_in NULL reset_high sample_late NULL sample_flop
+.model sample_flop d_dff clk_delay={logic_sample_delay - 61p} set_delay=1p reset_delay={logic_sample_delay - 61p}
++ ic=0 data_load=1f clk_load=1f set_load=1f reset_load=1f rise_delay=1p fall_delay=1p
+
 * Drive the outputs with the cells' edges and source resistance
-Aoutputs [t0_out t1_out t2_out t3_out t4_out t5_out t6_out t7_out t8_out t9_out t10_out t11_out t12_out t13_out t14_out
-+ f0_out f1_out f2_out f3_out f4_out f5_out f6_out sample_out comp_clk_out a0_out a1_out a2_out a3_out a4_out a5_out]
+Aoutputs [t0_late t1_late t2_late t3_late t4_late t5_late t6_late t7_late t8_late t9_late t10_late t11_late t12_late t13_late t14_late
++ f0_late f1_late f2_late f3_late f4_late f5_late f6_late sample_late comp_clk_late a0_late a1_late a2_late a3_late a4_late a5_late]
 + [t0_drive t1_drive t2_drive t3_drive t4_drive t5_drive t6_drive t7_drive t8_drive t9_drive
 + t10_drive t11_drive t12_drive t13_drive t14_drive f0_drive f1_drive f2_drive f3_drive f4_drive f5_drive f6_drive
 + sample_drive comp_clk_drive a0_drive a1_drive a2_drive a3_drive a4_drive a5_drive]
@@ -68,12 +117,13 @@ Ra5 a5_drive A5 1k
 * StrongARM latch then regenerated in steps of 70 to 90 ps and every decision against
 * a 2 mV input came out wrong. Each breakpoint restarts the step at 10 ps, which holds
 * the regeneration to steps of about 50 ps or less at every corner. The falling edges
-* follow COMP_CLK's own within 1 fs, so their breakpoints merge with it.
-Aguard1 comp_clk_out guard1 guard_delay1
-Aguard2 comp_clk_out guard2 guard_delay2
-Aguard3 comp_clk_out guard3 guard_delay3
-Aguard4 comp_clk_out guard4 guard_delay4
-Aguard5 comp_clk_out guard5 guard_delay5
+* follow COMP_CLK's own within 1 fs, so their breakpoints merge with it. The guards
+* take COMP_CLK after its delay stage, as the comparator does.
+Aguard1 comp_clk_late guard1 guard_delay1
+Aguard2 comp_clk_late guard2 guard_delay2
+Aguard3 comp_clk_late guard3 guard_delay3
+Aguard4 comp_clk_late guard4 guard_delay4
+Aguard5 comp_clk_late guard5 guard_delay5
 .model guard_delay1 d_buffer rise_delay=100p fall_delay=1e-15
 .model guard_delay2 d_buffer rise_delay=200p fall_delay=1e-15
 .model guard_delay3 d_buffer rise_delay=300p fall_delay=1e-15

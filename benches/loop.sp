@@ -3,6 +3,12 @@ Sylca whole circuit: calibration loop at D = 512
 .include $ROOT/benches/start_512.spice
 .model stimulus d_source input_file="$ROOT/build/benches/loop_stimulus.txt"
 
+* Bypass the devices whose terminals moved less than the tolerances. This bench
+* judges only whether DEC keeps taking both values. At tt the bypass cut the device
+* load time from 711 to 300 s, kept DEC toggling in the last 16 decisions, and moved
+* the output by 70 uV rms (0.2 LSB).
+.options bypass=1
+
 .control
 set num_threads=1
 * Set the truncation limit to four times the default. Breakpoints set the step through

@@ -11,11 +11,8 @@ import numpy as np
 sys.path.insert(0, "model")
 import dac  # noqa: E402
 import figures  # noqa: E402
-import spectrum  # noqa: E402
 
 IDLE_DECISIONS = 16384
-SFDR_TONES = (17, 57)
-RECORD_BLOCKS = figures.RECORD // 128
 HISTORY_STEP = 64
 
 
@@ -71,12 +68,6 @@ def main():
     print(f"inl_cal_lsb = {inl_cal:.4f}")
     print(f"inl_cal_pass = {int(inl_cal <= 1.0)}")
     print(f"inl_half_pass = {int(inl_cal <= 0.5)}")
-
-    # Calibrated spectra
-    for cycles in SFDR_TONES:
-        codes = spectrum.tone_codes(cycles * RECORD_BLOCKS, figures.RECORD)
-        record = figures.calibrated_record(parameters, final, codes)
-        print(f"sfdr_cal_{cycles}_db = {spectrum.sfdr_db(record, cycles * RECORD_BLOCKS):.2f}")
 
     with open(os.path.join(run, "coefficients.json"), "w") as handle:
         json.dump({"final_lsb": final.tolist(), "settle_decisions": settle, "history_step": HISTORY_STEP}, handle)

@@ -3,6 +3,12 @@ Sylca whole circuit: loop sign with preset coefficients
 .include $ROOT/benches/start_512.spice
 .model stimulus d_source input_file="$ROOT/build/benches/preset_stimulus.txt"
 
+* Bypass the devices whose terminals moved less than the tolerances. This bench
+* judges the sign of each decision only. On the loop bench at tt the bypass cut the
+* device load time from 711 to 300 s and moved the output by 70 uV rms (0.2 LSB),
+* far inside the 8 LSB presets.
+.options bypass=1
+
 .control
 set num_threads=1
 * Set the truncation limit to four times the default. Breakpoints set the step through

@@ -1,6 +1,7 @@
 Sylca wake-up from power-down at code 1023
 .include $ROOT/circuits/array.spice
 .include $ROOT/circuits/sylca.spice
+.include $ROOT/benches/logic_delays.spice
 
 Xdut iref pd clk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + f0 f1 f2 f3 f4 f5 f6 sample comp_clk a0 a1 a2 a3 a4 a5 dec outp outn vdda 0 sylca
@@ -26,7 +27,8 @@ RCLK clk_source clk 50
 
 * Logic outputs at code 1023 after a reset: T all high, F = 95
 * The logic's clock gate opens two edges after PD falls, and SAMPLE and
-* REF_A = 63 follow three edges later, 1.5 ns after the edge, once in four periods.
+* REF_A = 63 follow three edges later, each at its routed delay after the edge
+* at 30.025 ns, SAMPLE once in four periods.
 VHIGH high 0 {vddd}
 VLOW low 0 0
 Rt0 high t0 1k
@@ -51,10 +53,10 @@ Rf3 high f3 1k
 Rf4 high f4 1k
 Rf5 low f5 1k
 Rf6 high f6 1k
-VSAMPLE sample_source 0 pulse(0 {vddd} 31.45n 100p 100p 4.9n 20n)
+VSAMPLE sample_source 0 pulse(0 {vddd} {30.025n + logic_sample_delay - 50p} 100p 100p 4.9n 20n)
 Rsample sample_source sample 1k
 Rcomp_clk low comp_clk 1k
-VADDRESS address 0 pwl(0 0 31.45n 0 31.55n {vddd})
+VADDRESS address 0 pwl(0 0 {30.025n + logic_address_delay - 50p} 0 {30.025n + logic_address_delay + 50p} {vddd})
 Ra0 address a0 1k
 Ra1 address a1 1k
 Ra2 address a2 1k

@@ -5,52 +5,65 @@
 * Every PMOS here is high-threshold. The standard pfet_01v8 at L = 0.15 leaks 52 nA/um at ff_hot,
 * which in 22 drivers would exceed the power-down budget alone.
 
+* The two halves from the master to DP and DN are mirror images with equal loads, so a rise
+* and a fall of the line pass through the same stages and switch at the same instant. Only
+* the clock buffer and the slave and output stages set that instant, so they carry the width.
+
 * local clock buffer
-XB1P CKB CLK VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XB1N CKB CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XB2P CKI CKB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
-XB2N CKI CKB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XB1P CKB CLK VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 1.7 ps sigma at ss_cold
+XB1N CKB CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; its fall opens the slave
+XB2P CKI CKB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; fanout 1.5 into the gates
+XB2N CKI CKB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58 ; fanout 1.5 into the gates
 
-* master latch, transparent while CLK is low
-XMTN D CKB M VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XMTP D CKI M VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XMIP MB M VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XMIN MB M VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XM2P M2 MB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XM2N M2 MB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* weak keeper, overridden by the transmission gate
-XMKP M MB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMKN M MB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* Latch D and its complement side by side, so M and MB are equally driven and loaded when the
+* slave opens. A single-ended master with MB from an inverter put 2.1 ps between the directions.
+XDIP DB D VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 ; settles within half a period
+XDIN DB D VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; settles within half a period
+XMTN D CKB M VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; off the timed path
+XMTP D CKI M VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; off the timed path
+XMBN DB CKB MB VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; equal to the D side
+XMBP DB CKI MB VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; equal to the D side
 
-* Feed the slave from inverters, never from M itself, because the slave pair would
-* overwrite the master through its transmission gate.
-XSTNP M2 CKI SP VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XSTPP M2 CKB SP VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XSTNN MB CKI SN VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XSTPN MB CKB SN VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-* Make the cross-coupled pair pull down harder than up, so SP and SN cross low.
-* The PMOS are 0.6 um long, because the kit's pfet_01v8_hvt at 0.42/0.5 um conducts
-* about 0.45 uA while off at the ss corners.
-XSKPP SP SN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.6 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XSKNP SP SN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XSKPN SN SP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.6 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XSKNN SN SP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+* keepers, overridden by the transmission gates
+XMKP M MB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; weak
+XMKN M MB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; weak
+XMBKP MB M VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; weak
+XMBKN MB M VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; weak
 
-* Buffer the latch outputs twice, so the slave's clock kick never reaches the switch gates.
-* Each stage is skewed toward the edge that leads, so the early fall of the latch outputs
-* becomes an early rise of the switch gates, which cross high and keep one switch of each
-* pair conducting.
-XAPP AP SP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
-XANP AP SP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XAPN AN SN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
-XANN AN SN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XBPP BP AP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XBNP BP AP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
-XBPN BN AN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XBNN BN AN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.1 pd=3.1
-XODP DP BP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XODN DP BP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XONP DN BN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XONN DN BN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+* Feed the slave from inverters, never from M and MB themselves, because the slave pair
+* would overwrite the master through its transmission gates.
+XQPP QP MB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; rise near the fall, so DP and DN cross at 65 to 85%
+XQPN QP MB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58 ; leads, sets the early edge
+XQNP QN M VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; rise near the fall, so DP and DN cross at 65 to 85%
+XQNN QN M VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58 ; leads, sets the early edge
+
+* slave latch, transparent while CLK is high
+XSTNP QP CKI SP VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; steep fall of SP
+XSTPP QP CKB SP VDDA sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; steep rise of SP
+XSTNN QN CKI SN VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; steep fall of SN
+XSTPN QN CKB SN VDDA sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; steep rise of SN
+
+* The cross-coupled pair only holds the state while CLK is low, so it is far weaker than the
+* feed and leaves both edges to the matched devices. The PMOS are 0.6 um long, because the
+* kit's pfet_01v8_hvt at 0.42/0.5 um conducts about 0.45 uA while off at the ss corners.
+XSKPP SP SN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.6 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; holds only
+XSKNP SP SN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; holds only
+XSKPN SN SP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.6 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; holds only
+XSKNN SN SP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; holds only
+
+* Buffer the latch outputs three times, tapered by two to three, so the slave's clock kick
+* never reaches the switch gates and 16 fF of gate and wire sees edges of 14 to 52 ps.
+XAPP AP SP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; 1 to 2 ps sigma at ss_cold
+XANP AP SP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58 ; 1 to 2 ps sigma at ss_cold
+XAPN AN SN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; 1 to 2 ps sigma at ss_cold
+XANN AN SN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58 ; 1 to 2 ps sigma at ss_cold
+XBPP BP AP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; fanout 2.5
+XBNP BP AP VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; fanout 2.5
+XBPN BN AN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; fanout 2.5
+XBNN BN AN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; fanout 2.5
+XODP DP BP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; 6 um switch and 20 um of wire
+XODN DP BP VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; slower fall keeps the crossing high
+XONP DN BN VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; 6 um switch and 20 um of wire
+XONN DN BN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; slower fall keeps the crossing high
 
 .ends switch_driver

@@ -45,7 +45,7 @@ The locked corners pair slow transistors with low supply and cold, and fast tran
 Results
 -------
 
-All figures come from ``make crossings`` on revision f48a5ae of the schematics with the extracted MSB core, with the array and core benches rerun after their post scripts' step check was lowered from 0.18 V and 0.15 V to 0.12 V, and the pd bench rerun at ss_hot and ss_cold_high after the drivers' latch PMOS were lengthened (below). Each row is judged against its limit from the specification. The array_step and wake figures at the crossings were taken with the drivers' latch PMOS still 0.5 um long, and were not rerun after they became 0.6 um; at the locked corners the array bench then moved by 0.152 ns at most and the wake bench not at all (clean-clone CI run of revision a27e915).
+The array_step, pd and wake rows come from ``python benches/crossings.py array_step pd`` and ``python benches/crossings.py wake`` with the matched-timing switch drivers and clock tree, and the wake bench with the logic's routed output delays, on the work tree of revision 7fa7c47 before this revision was committed (about 16 and 30 CPU-minutes). The sense, comp_offset and core_step rows come from ``make crossings`` on revision f48a5ae of the schematics with the extracted MSB core, with the core bench rerun after its post script's step check was lowered from 0.15 V to 0.12 V, and those blocks have not changed since. Each row is judged against its limit from the specification.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,7 @@ All figures come from ``make crossings`` on revision f48a5ae of the schematics w
      - Verdict
    * - array_step
      - ss_hot, ff_hot_low, ff_cold, ss_cold_high, ss_cold_rlow, ff_hot_rhigh
-     - settle_ns = 2.406, 2.817, 1.344, 1.551, 2.195, 1.48
+     - settle_ns = 1.794, 1.019, 0.825, 0.972, 1.092, 1.063
      - pass (at most 4 ns)
    * - core_step
      - the same six
@@ -76,13 +76,9 @@ All figures come from ``make crossings`` on revision f48a5ae of the schematics w
      - vos_mv = -0.0586 or +0.0586
      - ran; the row judges 30 samples at the locked corners
    * - pd
-     - ff_hot_low, ff_cold, ss_cold_rlow, ff_hot_rhigh
-     - ipd_ua = 7.515, 7.155, 7.578, 7.865
+     - the same six
+     - ipd_ua = 7.421, 7.774, 7.412, 7.411, 7.41, 8.121 (analog share 0.014, 0.367, 0.005, 0.004, 0.002, 0.714)
      - pass (at most 10 uA; the row itself is at ff_hot)
-   * - pd
-     - ss_hot, ss_cold_high
-     - ipd_ua = 15.88, 17.76 at first, 7.166 and 7.157 after the fix
-     - failed, mended
 
 Failures
 --------

@@ -226,3 +226,62 @@ Planted logic fault out of step with the reworked RTL
 -----------------------------------------------------
 
 The clean-clone CI run of revision d4c7665 ended in SIGNOFF FAIL with an error in the faults check: the patch of ``inverted_update_level`` no longer applied, because the update now forms both steps ahead and lets DEC select between them. The patch was written again against the new lines, with the same bug (level 11 takes DEC's sign reversed), and the next clean-clone run (revision 7310123) caught it with 98849 of 98888 periods wrong.
+
+Calibrated SFDR read without the switching charges
+--------------------------------------------------
+
+The model bench gave the calibrated SFDR rows 67.6 dB at the worst seed from a record that carried no switching charges and sampled each oversampled step at its end, which counts almost none of a charge that settles within a step. With the blocks and charges of three agreement runs at ss_cold on revision 7fa7c47, the calibrated record with each line's rise and fall charge and each period integrated exactly read 47.8 to 59.3 dB at 17/128 fs, against 70.8 to 74.3 dB without the charges, and the end-of-step grid still read 68.5 dB where the exact means read 47.8 dB. The rows now come from the ``model_sfdr`` bench, which runs the charge deck at its own corner and seed, calibrates, and integrates each period of the calibrated record exactly. ``calibrated_record`` in ``model/figures.py`` is the one record of both benches and the plots.
+
+Calibrated record without its predecessor
+-----------------------------------------
+
+The first calibrated record began with no transition into its first period, so a coherent record lost one period's switching at the wrap. On a 128-sample record that put the end-of-step grid and the exact means 0.7 dB apart (pytest while the record was written). The record now runs in the last three codes first, and the two read within 0.1 dB.
+
+Charge deck and block deck at different full scales
+---------------------------------------------------
+
+The first ``model_sfdr`` runs took the cell currents from the charge deck, whose reference current source has 1 Mohm across it, and the string's taps from the block deck, whose source has 10 Mohm. The charge deck's cells came out 1.2% weaker than the reference they were compared with (1.0125, 1.0129 and 1.0121 measured at tt, ss_cold and ff_hot against 1.0123, 1.0127 and 1.0119 from the sources' resistance), a gain error that the chip does not have, because its cells and replica share one bias. Calibrated INL read up to 1.42 LSB and the charge-free SFDR 2.6 to 4.3 dB low over nine seeds. The bench now scales the charge deck's currents and charges to the block deck's full scale, so each line keeps its share from the charge deck's own draws, and it refuses a ratio outside 0.97 to 1.03.
+
+Switching instants apart by direction
+-------------------------------------
+
+On the first drivers the charge deck at ss_cold (seeds 1 to 3) switched a line 65 to 105 ps earlier towards OUTN than towards OUTP, and spread the lines' instants by 36 to 98 ps. The slave latch was fed through two inverters on the SP side and straight from MB on the SN side, and MB carried the long keeper gates, so in the seed-1 deck SN fell 721 ps after the edge and SP 878 ps after it in the other direction. The weak latch pull-ups and the skewed buffers then let the slow edges set the instant. The slave is now fed from two equal inverters with equal loads, the cross-coupled pair only holds the state, and three tapered buffers drive the switch gates. That first cut read 0.3 to 2.4 ps between the directions, with a spread of 10 to 16 ps.
+
+Without mismatch 2.1 ps remained between the directions (ss_cold, nominal charge deck), because M was held only by its closing gate and a weak keeper while MB came from an inverter, so SP rose 2.8 ps after SN. The master now latches D and its complement through equal gates with cross-coupled keepers, and the difference fell to -0.49 ps.
+
+Switching instants spread by the clock
+--------------------------------------
+
+The old tree's leaves had small buffers and six, six, five and five loads, and the thermometer lines sat on them in code order, so the lines on CK0 and CK1 switched about 20 ps apart from those on CK2 and CK3 and the offset grew with the code (charge deck, ss_cold, seeds 1 to 3). The new tree gives every leaf six loads (two of them dummy clock buffers) through stubs of equal length with the wires' estimated resistance and capacitance, and spreads the thermometer lines over the leaves in turn. Its leaves arrive within 0.9 ps sigma, but the driver's first clock inverter at 1.5/0.75 um still added 6.0 ps sigma, for a spread of 7.0 to 9.0 ps. At 4/2 um it adds 1.7 ps, and the spread fell to 3.2 to 5.6 ps.
+
+Switch gates crossing at the top of the swing
+---------------------------------------------
+
+With feeds of 3/1.5 um and slave gates of 2/2 um the falling latch node led by 58 ps, and the switch gates crossed at 1.46 to 1.56 V of 1.62 V (ss_cold, seed 1), so the late edge alone set the instant. Feeds of 4/1.5 um and gates of 3/2 um moved the crossing to 1.09 to 1.43 V at ss_cold, 1.17 to 1.34 V at tt and 1.51 to 1.63 V at ff_hot, and the higher gate stays at or above 1.17 V.
+
+Window start behind the faster drivers
+--------------------------------------
+
+The array and charge decks average each sample over a period that starts 0.4 ns after the latching edge. With the new drivers the output starts to move 0.35 ns after the edge at ff_hot, so part of each switching fell into the quiet run-in window that the charge deck subtracts. The window now starts 0.2 ns after the edge.
+
+Cost of the array transient
+---------------------------
+
+The agreement's array transient at tt took 646 s of analysis, 504 s of it in device load, for 19453 accepted time points and 87689 iterations (``signoff sim benches/agreement.toml agreement --corner tt --samples 2`` on revision 7fa7c47, two seeds side by side). Looser step control does not keep the figure. With trtol at 1 and chgtol at 1e-13 the same deck took 11374 time points, but its 128 samples moved by 0.63 mV rms and its SFDR from 56.2 to 64.2 dB. On an intermediate state of the new drivers, trtol at 7 read 1.5 dB away from trtol at 1 with a 400 ps step cap, which itself saved nothing. These decks were copied from that run and run by hand, and are not kept.
+
+The fine section's 254 unit devices were then written as one fine_unit instance a bit, with as many fingers and mult set, so that each bit kept the mismatch of separate units. The same deck took 384 s of device load in place of 526 s with the same number of iterations. The merge also moved every later mismatch draw of the mismatch bench, and replica_match read 0.227% at ss_cold against its 0.2% limit (0.169% before), close to the 0.18% that a replica of 16 units against the mean of 127 gives at 0.64% a unit. The fine section is separate units again, one instance a unit as its design has it. With the redesigned drivers, which added 152 MOSFETs to the array, the transient at ss_cold took 632 and 658 CPU-seconds (two seeds side by side, merged fine section), so the nine runs of the agreement row take about 100 CPU-minutes, and the bench stays outside CI.
+
+Whole-circuit benches slower with the matched drivers
+-----------------------------------------------------
+
+With the new drivers and their wires the loop bench at tt took 897 CPU-seconds, 711 s of it in device load at 9.3 ms a load, against 585 to 639 s before, on the edge of the 15 CPU-minute bound for a run. The loop and preset benches judge the sign of decisions only, so they now set ngspice's device bypass. On the same deck at tt the bypass cut the device load time to 300 s and the run to 492 s with the same time points and iterations, kept DEC toggling in the last 16 decisions, and moved the output by 70 uV rms (0.2 LSB). The top and wake benches, whose figures are settled levels, keep every device evaluated.
+
+SAMPLE and REF_A late at the slow corner
+----------------------------------------
+
+The fourth routed run missed setup at ss_n40C_1v60 by 0.224 ns on SAMPLE, which settled 1.724 ns after the CLK edge. REF_A settled at 3.839 ns against its 3.75 ns bound, a miss that SAMPLE's figure hid. SAMPLE's flop had only 2 fF of other load. The CLK port's net carried 21 clock pins and 41 fF of wire, which gave it a 0.47 ns slew from the port's buffer, and with that slew the dfrtp_4 chosen for SAMPLE fell 0.18 ns later than a dfrtp_2 and the REF_A latches opened late. SAMPLE's flop now takes no enable, drives only its pin and is a dfrtp_2, and the code register, the synchroniser and the core gate take CLK through a clkbuf_4 of their own. With only the input flops moved, REF_A still missed by 0.019 ns (flow bench, 412 CPU-seconds). With the core gate moved as well, two flow bench runs gave the same figures: no routing violation, SAMPLE at 1.245 ns and REF_A at 3.743 ns, slack_slow 0.000 ns and slack_fast 0.072 ns, and routed leakage 1.131 times the synthesised 6.441 uA. Latches without reset on REF_A would give 0.10 ns of margin, and were not taken, because REF_A would then keep its old value for up to half a period after RST_N falls.
+
+Whole-circuit benches at the routed output delays
+-------------------------------------------------
+
+The whole-circuit benches drove every logic output 1.5 ns after the CLK edge, while the routed outputs change 0.33 to 4.48 ns after it. The co-simulation now delays T and F, REF_A and COMP_CLK in XSPICE stages set to each corner's routed figures (``benches/logic_delays.spice``), and registers SAMPLE on CLK in an XSPICE flop, because Icarus hands no output over sooner than 0.54 ns after an edge. With the delays the loop and preset benches gave no wrong decision at ss_cold and ff_hot, and the top bench at ss_cold read 0.0337 LSB of ramp INL (``signoff sim`` runs on the work tree before the drivers were final). The wake bench drives SAMPLE and REF_A at the same routed delays.

@@ -146,3 +146,53 @@ The model, the logic's bench, reset test and flow, and the last two planted faul
      - Serious
      - REF_A settles 1.25 ns before the next edge, COMP_CLK by it and SAMPLE within 1.5 ns of its own edge, each the latest the sense deck passed at ss_cold.
      - Sense deck runs with the pins delayed, outside CI (``doc/design_notes.rst``), and the flow bench's row ``slack_slow``.
+
+Review of the dynamic linearity work
+------------------------------------
+
+The redesign of the drivers and the clock tree for matched timing, and the move of the calibrated SFDR rows onto the model with switching charges, were reviewed by reading and arithmetic against the measured figures. Each case names the run that covers it in ``signoff run signoff/sylca.toml``, which CI runs whole, unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The calibrated SFDR rows read 67.6 dB from a model without switching charges, while with the charges measured at ss_cold the same runs gave 47.8 to 59.3 dB. Calibration does not correct timing.
+     - Fatal
+     - The rows come from the ``model_sfdr`` bench, which measures every line's rise and fall charge on the array's own mismatch draws at its corner and seed, and prints the charge-free figure of each seed beside the charged one.
+     - ``model_sfdr`` bench, rows ``sfdr_cal`` and ``sfdr_cal_57``, 20 seeds at each corner.
+   * - The calibrated record sampled each oversampled step at its end, which counts almost none of a charge that settles within the step (68.5 dB read where the exact period means read 47.8 dB).
+     - Serious
+     - Each period of the calibrated record is integrated exactly, after a run-in of three periods.
+     - pytest ``tests/test_model_sfdr.py``: the grid and the exact means agree without charges, and one raised fall charge gives the second harmonic of eq. 3.6 within 0.5 dB.
+   * - A line switched 45 to 105 ps later towards OUTP than towards OUTN at ss_cold, because the slave latch was fed asymmetrically and its weak pull-ups set one edge.
+     - Fatal
+     - The master latches D and its complement through equal gates, the slave is fed from two equal inverters, and three tapered buffers drive the switch gates. The two directions pass through the same stages.
+     - Row ``timing_direction`` (at most 5 ps) on ``model_sfdr``'s printed instants, 20 seeds at each corner.
+   * - The lines' instants spread by 33 to 119 ps at ss_cold, and the thermometer lines were grouped by clock leaf in code order, so a leaf's offset followed the code.
+     - Fatal
+     - A binary tree with equal stages and six loads on every leaf, the thermometer lines spread over the leaves in turn, and a clock buffer in each driver wide enough for matching.
+     - Row ``timing_spread`` (at most 8 ps) on ``model_sfdr``'s printed instants, 20 seeds at each corner.
+   * - Lumped schematics show no skew between drivers on one leaf, while a driver at the end of the drawn row sits about 210 um from its centre.
+     - Serious
+     - The tree's stubs, the T and F wires and the DP and DN wires carry estimated resistance and capacitance from the row's floorplan, and every stub has the length of the longest.
+     - ``circuits/array.spice`` and ``circuits/clock_tree.spice``, simulated in every array and whole-circuit bench.
+   * - Timing rows on the MSB lines alone would miss the skew between the T and F lines at a level change, the largest glitch of the DAC.
+     - Minor
+     - The timing rows cover every line of 16 LSB or more (T0 to T14, F4 to F6), with limits written before the design.
+     - Rows ``timing_spread`` and ``timing_direction``.
+   * - The agreement bench and ``model_sfdr`` would take CI past its 180 CPU-minutes.
+     - Serious
+     - The loop and preset benches, which judge only the sign of decisions, bypass the devices that do not move. The agreement's array transient still takes about 100 CPU-minutes for its nine runs, looser step control moves its figure by several dB, and merging the fine section's units moved the mismatch draws of the replica row past its limit, so the agreement stays outside CI.
+     - ``.ci/run`` prints its CPU total, stated in the README. Row ``agreement`` in ``signoff/pending``.
+   * - SAMPLE settled 1.72 ns after the CLK edge at ss_n40C_1v60 against 1.5 ns, and REF_A 0.089 ns past its bound behind it.
+     - Serious
+     - SAMPLE's flop drives only its pin, and the input flops and the core gate take CLK through a buffer of their own, so the CLK port's net is light.
+     - Flow bench, rows ``slack_slow`` and ``slack_fast``.
+   * - The routed logic's outputs change 2.8 to 4.5 ns after the CLK edge, while the whole-circuit benches drove them 1.5 ns after it.
+     - Serious
+     - The co-simulation delays each output group to its routed figure at each corner, and the flow bench prints those figures.
+     - ``loop``, ``preset``, ``top`` and ``power`` benches at their corners. The ``sense`` bench keeps its pins 1.5 ns after the edge.

@@ -16,7 +16,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import dac  # noqa: E402
 import figures  # noqa: E402
 import measure  # noqa: E402
-import spectrum  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SIZE = (6.4, 3.6)
@@ -39,6 +38,14 @@ def worst_model_run(spec):
     return max(runs, key=lambda run: figure_of(run / "command.log", "inl_cal_lsb"))
 
 
+def worst_sfdr_run(spec):
+    """The model_sfdr sample, at any corner, with the lowest calibrated SFDR at 17/128 fs."""
+    runs = sorted((spec / "model_sfdr").glob("*_sample_*"))
+    if not runs:
+        raise SystemExit(f"plots: no model_sfdr samples under {spec / 'model_sfdr'}")
+    return min(runs, key=lambda run: figure_of(run / "command.log", "sfdr_cal_17_db"))
+
+
 def save(figure, path, caption):
     figure.text(0.01, 0.01, caption, fontsize=7, color="0.35")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
@@ -48,7 +55,7 @@ def save(figure, path, caption):
 
 
 def plot_model(run, out, label):
-    """INL before and after, calibrated spectra and convergence of one seed."""
+    """INL before and after, and convergence of one seed."""
     parameters = dac.Parameters.from_blocks(json.loads((run / "blocks.json").read_text()))
     final = np.array(json.loads((run / "coefficients.json").read_text())["final_lsb"])
     caption = f"Model, {run.name.replace('_', ' ')}, {label}"
@@ -67,22 +74,6 @@ def plot_model(run, out, label):
     axis.grid(alpha=0.3)
     save(figure, out / "inl.png", caption)
 
-    # Calibrated spectra
-    figure, axes = plt.subplots(1, 2, figsize=(SIZE[0], SIZE[1]), sharey=True)
-    for axis, tone in zip(axes, (17, 57)):
-        cycles = tone * figures.RECORD // 128
-        record = figures.calibrated_record(parameters, final, spectrum.tone_codes(cycles, figures.RECORD))
-        power = np.abs(np.fft.rfft(record))[1:] ** 2
-        level = 10 * np.log10(power / power.max())
-        frequency = np.arange(1, level.size + 1) / figures.RECORD
-        axis.plot(frequency, level, linewidth=0.5)
-        axis.set_title(f"{tone}/128 fs, SFDR {spectrum.sfdr_db(record, cycles):.1f} dB", fontsize=9)
-        axis.set_xlabel("Frequency (fs)")
-        axis.set_ylim(-130, 5)
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("Power (dBc)")
-    save(figure, out / "spectrum.png", caption)
-
     # Convergence
     history = np.load(run / "coefficient_history.npy") / 512
     step = int(json.loads((run / "coefficients.json").read_text()).get("history_step", 64))
@@ -97,6 +88,26 @@ def plot_model(run, out, label):
     axis.set_ylim(-3, 3)
     axis.grid(alpha=0.3)
     save(figure, out / "convergence.png", caption)
+
+
+def plot_spectra(run, out, label):
+    """Calibrated spectra of one seed with its lines' switching charges."""
+    parameters = dac.Parameters.from_blocks(json.loads((run / "model_parameters.json").read_text()))
+    final = np.array(json.loads((run / "coefficients.json").read_text())["final_lsb"])
+    figure, axes = plt.subplots(1, 2, figsize=(SIZE[0], SIZE[1]), sharey=True)
+    for axis, tone in zip(axes, figures.SFDR_TONES):
+        record, sfdr = figures.calibrated_sfdr(parameters, final, tone)
+        static = figure_of(run / "command.log", f"sfdr_static_{tone}_db")
+        power = np.abs(np.fft.rfft(record))[1:] ** 2
+        level = 10 * np.log10(power / power.max())
+        frequency = np.arange(1, level.size + 1) / figures.RECORD
+        axis.plot(frequency, level, linewidth=0.5)
+        axis.set_title(f"{tone}/128 fs, SFDR {sfdr:.1f} dB ({static:.1f} dB without charges)", fontsize=8)
+        axis.set_xlabel("Frequency (fs)")
+        axis.set_ylim(-130, 5)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("Power (dBc)")
+    save(figure, out / "spectrum.png", f"Model with switching charges, {run.name.replace('_', ' ')}, {label}")
 
 
 def plot_transients(spec, out, label):
@@ -123,18 +134,45 @@ def plot_transients(spec, out, label):
     save(figure, out / "wake.png", f"wake bench, PD falls at 10 ns, {label}")
 
 
+def plot_instants(before, after, out, label, before_label):
+    """Each line's switching instants in both directions, before and after the driver redesign."""
+    names = [f"T{line}" for line in range(dac.MSB_CELLS)] + [f"F{bit}" for bit in range(dac.FINE_BITS)]
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for axis, path, title in zip(axes, (before, after), (before_label, label)):
+        charges = json.loads(Path(path).read_text())
+        rise, fall = (np.array(charges[key]) * 1e12 for key in ("rise_instant_s", "fall_instant_s"))
+        centre = np.concatenate([rise, fall]).mean()
+        axis.plot(rise - centre, "o", markersize=3, label="to OUTN")
+        axis.plot(fall - centre, "s", markersize=3, label="to OUTP")
+        axis.set_xticks(range(len(names)))
+        axis.set_xticklabels(names, rotation=90, fontsize=6)
+        axis.set_title(f"{title}, mean {centre:.0f} ps after CLK", fontsize=8)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("Switching instant less the mean (ps)")
+    axes[0].legend(fontsize=7)
+    save(figure, out / "instants.png", f"Charge deck, ss_cold seed 1: {before_label} (left), {label} (right)")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("label", help="the run that made the figures, printed under each plot")
     parser.add_argument("--spec", default="build/signoff/sylca/spec")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--before", help="charges.json of a charge deck run on the earlier drivers")
+    parser.add_argument("--before-label", default="earlier drivers", help="the run that made --before")
     arguments = parser.parse_args()
     spec = Path(arguments.spec)
     out = Path(arguments.out)
     run = worst_model_run(spec)
     print(f"plots: model plots from {run}")
     plot_model(run, out, arguments.label)
+    run = worst_sfdr_run(spec)
+    print(f"plots: spectra from {run}")
+    plot_spectra(run, out, arguments.label)
     plot_transients(spec, out, arguments.label)
+    if arguments.before:
+        after = spec / "model_sfdr" / "ss_cold_sample_1" / "charges.json"
+        plot_instants(arguments.before, after, out, arguments.label, arguments.before_label)
 
 
 if __name__ == "__main__":

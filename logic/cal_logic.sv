@@ -42,6 +42,7 @@ module cal_logic (
     logic [1:0]       phase;
     logic [1:0]       inverted_phase;
     logic             hold_gate;
+    logic             sample_next;
     logic [6:0]       held_sample;
     logic             sample_grid;
     logic             awake;
@@ -63,9 +64,10 @@ module cal_logic (
     assign clock_n = ~clock;
 
     // Register the code
-    // This register runs from CLK itself, with the core gate's condition as
-    // its enable. It then takes D early enough for D's hold, and the read
-    // that follows starts before the core tree's edge.
+    // This register runs from CLK through one buffer, with the core gate's
+    // condition as its enable, rather than from the core tree. It then takes
+    // D early enough for D's hold, and the read that follows starts before
+    // the core tree's edge.
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) code <= '0;
         else if (!pd_sync[1]) code <= D;
@@ -157,15 +159,21 @@ module cal_logic (
         if (!RST_N) {REF_A, sample_grid} <= '0;
         else if (phase == 2'd2 && !pd_sync[1]) {REF_A, sample_grid} <= held_sample;
 
-    // Drive the sample and comparator clocks
+    // Drive the sample clock
+    // SAMPLE's flop drives the pin alone, because it must settle within
+    // 1.5 ns of the edge at the slow corner. It therefore takes no enable.
+    // While the core clock stops, the phase stands still one count after the
+    // last SAMPLE that was registered, so decoding phase 3 holds SAMPLE.
+    assign sample_next = pd_sync[1] ? phase == 2'd3 : phase == 2'd2;
+
     always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) begin
-            SAMPLE <= 1'b0;
-            COMP_CLK <= 1'b0;
-        end else if (!pd_sync[1]) begin
-            SAMPLE <= phase == 2'd2;
-            COMP_CLK <= sample_grid && phase == 2'd0;
-        end
+        if (!RST_N) SAMPLE <= 1'b0;
+        else SAMPLE <= sample_next;
+
+    // Drive the comparator clock
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) COMP_CLK <= 1'b0;
+        else if (!pd_sync[1]) COMP_CLK <= sample_grid && phase == 2'd0;
 
     // Block updates from power-down until 512 clocks after it
     // PD acts on these two flags without the synchroniser, so that no update

@@ -26,7 +26,14 @@ LOGS = RUN / "logs/sky130hd/cal_logic/base"
 # Liberty corners of the sign-off timing, and the supply of each
 SLOW = {"ss_n40C_1v60": 1.60, "ss_100C_1v60": 1.60}
 FAST = {"ff_n40C_1v95": 1.95, "ff_100C_1v95": 1.95}
+TYPICAL = {"tt_025C_1v80": 1.80}
 LEAKAGE_CORNER = "ff_100C_1v95"
+
+# Liberty corner nearest in temperature to each analog corner of the
+# whole-circuit benches, which take the routed output delays from it, and the
+# figure printed for each group of outputs
+BENCH_CORNERS = {"slow": "ss_n40C_1v60", "typical": "tt_025C_1v80", "fast": "ff_100C_1v95"}
+OUTPUT_GROUPS = {"drivers": "output", "address": "address", "strobe": "strobe", "sample": "sample"}
 OUTPUT_HOLD_NS = 1.5
 
 
@@ -78,11 +85,15 @@ def corner_timing(corner, supply):
                SDC=str(SDC), SUPPLY=str(supply))
     text = run(["sta", "-no_init", "-no_splash", "-exit", str(LOGIC / "flow" / "timing.tcl")],
                RUN / f"timing_{corner}.log", env=env)
-    result = {name: figure(text, f"timing: {name}", f"timing_{corner}.log")
-              for name in ("setup_slack_ns", "hold_slack_ns", "earliest_output_ns", "leakage_ua")}
+    names = ["setup_slack_ns", "hold_slack_ns", "earliest_output_ns", "leakage_ua"]
+    names += [f"{group}_{end}_ns" for group in OUTPUT_GROUPS for end in ("earliest", "latest")]
+    result = {name: figure(text, f"timing: {name}", f"timing_{corner}.log") for name in names}
     print(f"flow: {corner} setup {result['setup_slack_ns']:.3f} ns, "
           f"hold {result['hold_slack_ns']:.3f} ns, "
-          f"earliest output {result['earliest_output_ns']:.3f} ns", flush=True)
+          f"T and F {result['drivers_earliest_ns']:.3f} to {result['drivers_latest_ns']:.3f} ns, "
+          f"REF_A {result['address_earliest_ns']:.3f} to {result['address_latest_ns']:.3f} ns, "
+          f"COMP_CLK {result['strobe_earliest_ns']:.3f} to {result['strobe_latest_ns']:.3f} ns, "
+          f"SAMPLE {result['sample_earliest_ns']:.3f} to {result['sample_latest_ns']:.3f} ns", flush=True)
     return result
 
 
@@ -126,6 +137,17 @@ def main():
     fast = [corner_timing(corner, supply) for corner, supply in FAST.items()]
     leakage = fast[list(FAST).index(LEAKAGE_CORNER)]["leakage_ua"]
 
+    # Time the typical Liberty for the benches' tt corner only
+    timings = dict(zip([*SLOW, *FAST], [*slow, *fast]))
+    timings.update((corner, corner_timing(corner, supply)) for corner, supply in TYPICAL.items())
+
+    # Take the latest outputs at the slow and typical corners, the earliest at the fast one
+    bench_delays = {}
+    for name, corner in BENCH_CORNERS.items():
+        end = "earliest" if name == "fast" else "latest"
+        for group, figure_name in OUTPUT_GROUPS.items():
+            bench_delays[f"{figure_name}_delay_{name}_ns"] = timings[corner][f"{group}_{end}_ns"]
+
     slack_slow = min(min(c["setup_slack_ns"], c["hold_slack_ns"]) for c in slow)
     slack_fast = min(min(c["setup_slack_ns"], c["hold_slack_ns"]) for c in fast)
     output_hold = min(c["earliest_output_ns"] for c in fast)
@@ -145,6 +167,8 @@ def main():
     print(f"output_hold_ns = {output_hold:.3f}")
     print(f"core_area_um2 = {core_area:.1f}")
     print(f"routed_leakage_ua = {leakage:.3f}")
+    for name, delay in bench_delays.items():
+        print(f"{name} = {delay:.3f}")
 
 
 if __name__ == "__main__":

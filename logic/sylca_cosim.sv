@@ -41,12 +41,12 @@ module sylca_cosim (
         end
     end
 
-    // Delay the outputs by the logic's clock insertion and clock-to-output time.
-    // The drivers' latches close about 0.7 ns after the CLK pin's edge, so
-    // outputs that moved sooner would be caught a period early. Icarus takes
-    // each input at the whole nanosecond before it, and the benches' clock
-    // edges lie half way between, so the outputs reach the pins 1.5 ns after
-    // the CLK pin's edge.
-    assign #2 pins_out = {REF_A, COMP_CLK, SAMPLE, F, T};
+    // Hand the outputs to the deck 1.5 ns after the CLK pin's edge
+    // Icarus takes each input at the whole nanosecond before it, and the
+    // benches' clock edges lie half way between. The deck delays each output
+    // further to its routed time after the edge. SAMPLE leaves as the next
+    // value of its flop, which the deck registers on CLK, because its routed
+    // delay can be shorter than these 1.5 ns.
+    assign #2 pins_out = {REF_A, COMP_CLK, logic_core.sample_next, F, T};
 
 endmodule

@@ -11,6 +11,10 @@ FINAL_FROM = 196608
 SETTLE_BAND_LSB = 0.25
 IDLE_CODE = 512
 RECORD = 4096
+RUN_IN_PERIODS = 3
+SFDR_TONES = (17, 57)
+# Lines of 16 LSB or more, T0..T14 and F4..F6
+TIMED_LINES = list(range(dac.MSB_CELLS)) + [dac.MSB_CELLS + bit for bit in range(4, dac.FINE_BITS)]
 
 # Decision shift after a reference tap change, in LSB at the DAC output
 # The sense bench at ss_cold read +1.2 LSB after a change from tap 60 to 4
@@ -113,13 +117,56 @@ def inl_lsb(outputs):
     return float(np.max(np.abs(outputs - line)) / abs(step))
 
 
-def calibrated_record(parameters, coefficients_lsb, codes, start_clock=1):
-    """Period means of the output with frozen coefficients and the dither running."""
+def calibrated_record(parameters, coefficients_lsb, codes, start_clock=1, run_in=RUN_IN_PERIODS):
+    """Exact period means of the output with frozen coefficients and the dither running.
+
+    The record is taken as one period of a coherent tone, so its last codes
+    run in ahead of it and its first period switches from its true predecessor.
+    """
+    codes = np.asarray(codes)
+    codes = np.concatenate([codes[codes.size - run_in:], codes])
     raw = np.round(np.asarray(coefficients_lsb) * calibration.ONE).astype(np.int64)
     clocks = start_clock + np.arange(codes.size)
     corrections = calibration.correction(raw[codes >> 6], calibration.dither(clocks))
     levels, fine_codes = dac.split_code(codes, corrections)
-    return dac.period_means(dac.output_waveform(parameters, levels, fine_codes))
+    return dac.period_mean_output(parameters, levels, fine_codes)[run_in:]
+
+
+def calibrated_sfdr(parameters, coefficients_lsb, tone):
+    """Calibrated record and SFDR in dB of a tone of tone/128 fs over RECORD samples."""
+    cycles = tone * RECORD // 128
+    record = calibrated_record(parameters, coefficients_lsb, spectrum.tone_codes(cycles, RECORD))
+    return record, spectrum.sfdr_db(record, cycles)
+
+
+def switching_instants(charges):
+    """Rise and fall instants of every line, T0..T14 then F0..F6, from the charge deck's figures."""
+    instants = []
+    for name in ("rise_instant_s", "fall_instant_s"):
+        if name not in charges:
+            raise ValueError(f"the charge deck gave no {name}")
+        values = np.asarray(charges[name], dtype=float)
+        if values.shape != (dac.LINES,) or not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} needs {dac.LINES} finite instants, T0..T14 then F0..F6")
+        if np.any(values <= 0) or np.any(values >= dac.PERIOD_S):
+            raise ValueError(f"{name} holds an instant outside the clock period")
+        instants.append(values)
+    return tuple(instants)
+
+
+def timing_figures(rise_s, fall_s):
+    """Spread, direction and mean of the instants of the lines of 16 LSB or more, in ps.
+
+    The spread is the larger of the two directions' standard deviations over
+    those lines, and the direction is the absolute mean of rise less fall.
+    """
+    rise = np.asarray(rise_s, dtype=float)[TIMED_LINES] * 1e12
+    fall = np.asarray(fall_s, dtype=float)[TIMED_LINES] * 1e12
+    return {
+        "instant_spread_ps": float(max(rise.std(), fall.std())),
+        "instant_direction_ps": float(abs(np.mean(rise - fall))),
+        "instant_mean_ps": float(np.mean([rise, fall])),
+    }
 
 
 def run(parameters, seed, decisions=DECISIONS, idle=0, **comparator_options):

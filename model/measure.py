@@ -162,3 +162,31 @@ def worst(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise ValueError("no finite values")
     return float(np.max(np.abs(values)))
+
+
+def crossing_instant(time, value, start, stop, before, after):
+    """First instant in [start, stop] at which value passes half way from before to after, interpolated.
+
+    The crossing must go from the before side to the after side, so a
+    waveform that moves the other way, or never arrives, raises ValueError.
+    """
+    time, value = _check_record(time, value)
+    if before == after or not np.isfinite(before) or not np.isfinite(after):
+        raise ValueError("the two levels must be finite and differ")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start}..{stop} lies outside the record")
+
+    # Take the window's samples, its ends interpolated
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+
+    # Find the first pass toward the after level
+    middle = 0.5 * (before + after)
+    reached = (samples - middle) * np.sign(after - before) >= 0
+    index = np.nonzero(~reached[:-1] & reached[1:])[0]
+    if index.size == 0:
+        raise ValueError(f"the waveform does not cross {middle:.6g} toward {after:.6g} in {start}..{stop}")
+    first = index[0]
+    share = (middle - samples[first]) / (samples[first + 1] - samples[first])
+    return float(grid[first] + share * (grid[first + 1] - grid[first]))

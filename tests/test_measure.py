@@ -1,9 +1,15 @@
 """Bench measurement tests"""
 
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import measure
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import agreement_charges  # noqa: E402
 
 
 # Settling of a known exponential
@@ -211,3 +217,86 @@ def test_sampled_settling_refuses_unsettled_or_short_records():
         measure.sampled_settling(instants, instants * 1e6, 0, 1e-3)
     with pytest.raises(ValueError):
         measure.sampled_settling(instants[:5], np.ones(5), 0, 1e-3)
+
+
+# Switching instants
+
+def test_crossing_instant_of_a_known_ramp():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    value = np.array([0.0, 0.0, 1.0, 3.0, 3.0])
+    # Half way from 0 to 3 is 1.5, a quarter of the way from 2 ns to 3 ns
+    assert measure.crossing_instant(time, value, 0, 4e-9, 0.0, 3.0) == pytest.approx(2.25e-9, abs=1e-18)
+
+
+def test_crossing_instant_reads_both_directions():
+    time = np.linspace(0, 10e-9, 10001)
+    rise = 100e-6 * np.clip((time - 2e-9) / 0.4e-9, 0, 1)
+    fall = -rise
+    assert measure.crossing_instant(time, rise, 0, 10e-9, 0, 100e-6) == pytest.approx(2.2e-9, abs=1e-14)
+    assert measure.crossing_instant(time, fall, 0, 10e-9, 0, -100e-6) == pytest.approx(2.2e-9, abs=1e-14)
+    late = 100e-6 - 200e-6 * np.clip((time - 3e-9) / 0.4e-9, 0, 1)
+    assert measure.crossing_instant(time, late, 0, 10e-9, 100e-6, -100e-6) == pytest.approx(3.2e-9, abs=1e-14)
+
+
+def test_crossing_instant_counts_from_the_window_start():
+    time = np.linspace(0, 10e-9, 10001)
+    pulse = np.where((time > 2e-9) & (time < 6e-9), 1.0, 0.0)
+    assert measure.crossing_instant(time, pulse, 0, 10e-9, 0, 1) == pytest.approx(2e-9, abs=2e-12)
+    assert measure.crossing_instant(time, pulse, 4e-9, 10e-9, 1, 0) == pytest.approx(6e-9, abs=2e-12)
+
+
+def test_crossing_instant_refuses_a_waveform_that_never_crosses():
+    time = np.linspace(0, 10e-9, 101)
+    stuck = np.full(101, 0.4)
+    with pytest.raises(ValueError):
+        measure.crossing_instant(time, stuck, 0, 10e-9, 0, 1)
+    # A move the wrong way is no crossing
+    with pytest.raises(ValueError):
+        measure.crossing_instant(time, 1 - time / 10e-9, 0, 10e-9, 0, 1)
+
+
+def test_crossing_instant_refuses_garbled_input():
+    time = np.linspace(0, 10e-9, 101)
+    ramp = time / 10e-9
+    with pytest.raises(ValueError):
+        measure.crossing_instant(time, ramp, 0, 10e-9, 0.5, 0.5)
+    with pytest.raises(ValueError):
+        measure.crossing_instant(time, ramp, 0, 20e-9, 0, 1)
+    with pytest.raises(ValueError):
+        measure.crossing_instant(time, np.full(101, np.nan), 0, 10e-9, 0, 1)
+    with pytest.raises(ValueError):
+        measure.crossing_instant(time, ramp[:50], 0, 10e-9, 0, 1)
+
+
+# Switching instants of the charge deck's lines
+
+EDGES = np.array([5e-9, 10e-9, 15e-9, 20e-9])
+LINE_LEVEL = 200e-6
+
+
+def line_current(rise_delay, fall_delay, states):
+    """A line's differential current for its states, each edge moving it after its own delay."""
+    time = np.arange(0, 30e-9, 1e-12)
+    current = np.full(time.size, LINE_LEVEL if states[0] else -LINE_LEVEL)
+    for state, edge in zip(states[1:], EDGES[1:]):
+        delay = rise_delay if state else fall_delay
+        current[time >= edge + delay] = LINE_LEVEL if state else -LINE_LEVEL
+    levels = np.array([LINE_LEVEL if state else -LINE_LEVEL for state in states])
+    return time, current, levels
+
+
+def test_line_instants_tell_rise_from_fall_in_either_order():
+    print("checking rise 1.10 ns, fall 1.25 ns and then rise 1.30 ns, fall 1.05 ns")
+    for states, rise_delay, fall_delay in (([0, 0, 1, 0], 1.10e-9, 1.25e-9), ([1, 1, 0, 1], 1.30e-9, 1.05e-9)):
+        time, current, levels = line_current(rise_delay, fall_delay, states)
+        rise, fall = agreement_charges.line_instants(time, current, states, EDGES, levels)
+        assert rise == pytest.approx(rise_delay, abs=1.5e-12)
+        assert fall == pytest.approx(fall_delay, abs=1.5e-12)
+
+
+def test_line_instants_refuse_a_line_that_never_switches():
+    states = [0, 0, 1, 0]
+    time, _, levels = line_current(1e-9, 1e-9, states)
+    with pytest.raises(ValueError):
+        agreement_charges.line_instants(time, np.full(time.size, -LINE_LEVEL), states, EDGES, levels)
+

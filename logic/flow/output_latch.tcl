@@ -12,33 +12,46 @@ proc insert_output_latches {} {
     set db [ord::get_db]
     set port_clock [[$block findBTerm CLK] getNet]
 
-    # Give the output flops and most latches a clock buffer
+    # Give the output flops, the input flops and most latches clock buffers
     # REF_A must settle 1.25 ns before the next edge, so its latches take CLK
     # itself, and so does SAMPLE's flop, which must settle 1.5 ns after the
-    # edge. CLK's net then keeps only these, the input flops and the core
-    # gate beside them.
+    # edge. Both open or launch late when CLK's slew is slow, and the CLK
+    # port's net with every input flop on it had a slew of 0.47 ns at
+    # ss_n40C_1v60. CLK's net now keeps only these and the two buffers. The
+    # core gate shares the input flops' buffer, so the read from the code
+    # register to the core tree keeps its timing.
     set flop_clocks {}
+    set input_clocks {}
     foreach iterm [$port_clock getITerms] {
         set name [string map {\\ {}} [[$iterm getInst] getName]]
-        if {[[$iterm getMTerm] getName] eq "CLK"
-            && [regexp {^(REF_A|sample_grid|COMP_CLK|out_level)} $name]} {
+        if {[[$iterm getMTerm] getName] ne "CLK"} {
+            continue
+        }
+        if {[regexp {^(REF_A|sample_grid|COMP_CLK|out_level)} $name]} {
             lappend flop_clocks $iterm
+        } elseif {[regexp {^(code|pd_sync|core_clock)} $name]} {
+            lappend input_clocks $iterm
         }
     }
     set flops [llength $flop_clocks]
+    set inputs [llength $input_clocks]
     set clock_net [insert_buffer clkbuf_4 output_clock $port_clock $flop_clocks]
+    insert_buffer clkbuf_4 input_clock $port_clock $input_clocks
     if {$flops != 12} {
         error "output_latch: found $flops output flops on CLK, not 12"
     }
+    if {$inputs != 13} {
+        error "output_latch: found $inputs input flops and core gate on CLK, not 13"
+    }
 
-    # Give SAMPLE's flop CLK itself and the stronger cell
-    # At ss_n40C_1v60 the buffered clock and dfrtp_2 put SAMPLE 2.24 ns
-    # after the edge. Repair may still resize the flop.
+    # Give SAMPLE's flop the size 2 cell
+    # At 0.02 pF the dfrtp_4 falls 0.18 ns later than the dfrtp_2 at
+    # ss_n40C_1v60 with a slow clock, which put SAMPLE 1.72 ns after the edge.
     set sample_flops 0
     foreach inst [$block getInsts] {
         set name [string map {\\ {}} [$inst getName]]
         if {[regexp {^SAMPLE} $name] && [string match sky130_fd_sc_hd__dfrtp_* [[$inst getMaster] getName]]} {
-            $inst swapMaster [$db findMaster sky130_fd_sc_hd__dfrtp_4]
+            $inst swapMaster [$db findMaster sky130_fd_sc_hd__dfrtp_2]
             incr sample_flops
         }
     }
@@ -90,5 +103,5 @@ proc insert_output_latches {} {
     }
     $port_clock setDoNotTouch 1
     $clock_net setDoNotTouch 1
-    puts "output_latch: $count latches, 6 of them on CLK itself, and $flops output flops on a buffer"
+    puts "output_latch: $count latches, 6 of them on CLK itself, $flops output flops, 12 input flops and the core gate on buffers"
 }
