@@ -15,7 +15,10 @@ from figures import timing_figures  # noqa: E402
 import measure  # noqa: E402
 import model_blocks  # noqa: E402
 
-RUN_IN_PERIODS = 2
+# One period at the base code gives the quiet window whose charge is taken off
+# each line's. Two periods moved the 44 charges by 0.2 fC at most and the
+# instants by 5 ps at most, as the time points fell elsewhere, and cost 20% more.
+RUN_IN_PERIODS = 1
 BASE_CODE = 512
 MSB_LINES = 15
 LINE_COUNT = len(array.LINES)

@@ -285,3 +285,10 @@ Whole-circuit benches at the routed output delays
 -------------------------------------------------
 
 The whole-circuit benches drove every logic output 1.5 ns after the CLK edge, while the routed outputs change 0.33 to 4.48 ns after it. The co-simulation now delays T and F, REF_A and COMP_CLK in XSPICE stages set to each corner's routed figures (``benches/logic_delays.spice``), and registers SAMPLE on CLK in an XSPICE flop, because Icarus hands no output over sooner than 0.54 ns after an edge. With the delays the loop and preset benches gave no wrong decision at ss_cold and ff_hot, and the top bench at ss_cold read 0.0337 LSB of ramp INL (``signoff sim`` runs on the work tree before the drivers were final). The wake bench drives SAMPLE and REF_A at the same routed delays.
+
+Charge deck cost and the noise of the instants
+----------------------------------------------
+
+The first clean-clone CI run with ``model_sfdr`` (revision 2bf4815) took 180.7 CPU-minutes, 35.6 of them in the 60 runs of that bench, most in the charge deck. The charge deck now has one run-in period at the base code in place of two, which takes about 20% less. Over two seeds at each corner the 44 charges moved by 0.2 fC at most (0.04 to 0.11 fC rms, against a spread of the charges of about 1 fC), and the instants by up to 5.1 ps at ss_cold and 3.3 ps at tt, in both directions (``signoff sim`` of the charge deck both ways on the work tree after that run). The instants move with the placement of the time points, because each is interpolated between accepted points across a transition of a few tens of picoseconds, so each carries about 2 ps rms of numerical noise. The timing rows read a spread that contains that noise, and the mean difference between the directions averages it over 18 lines.
+
+The unit test of the charge deck's rise and fall charges compared femtocoulombs at pytest's default absolute tolerance of 1e-12, so it passed with the charges exchanged. It now compares them at 1e-21 C, and fails when the rise and the fall are swapped.

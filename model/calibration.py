@@ -201,6 +201,12 @@ def converge(codes, comparator, decisions, cal_en=True):
     grid = grid[:decisions]
     fractions = dither(4 * grid + 1)
     levels = (codes[grid] >> 6).astype(np.int64)
+
+    # Step through plain lists, because numpy scalars are slow one at a time
+    code_list = codes.tolist()
+    grid_list = grid.tolist()
+    fraction_list = fractions.tolist()
+    level_list = levels.tolist()
     words = [0] * LEVELS
     after = np.empty(decisions, dtype=np.int64)
     fine_gear = False
@@ -208,8 +214,8 @@ def converge(codes, comparator, decisions, cal_en=True):
     gear_count = 0
     pending = None
     for n in range(decisions):
-        sample = int(grid[n])
-        level = int(levels[n])
+        sample = grid_list[n]
+        level = level_list[n]
 
         # Land an older update, read the level, then land the one before it
         if pending is not None and pending[2] < sample - 1:
@@ -219,9 +225,9 @@ def converge(codes, comparator, decisions, cal_en=True):
         if pending is not None:
             words[pending[0]] = pending[1]
             pending = None
-        c = (value + int(fractions[n])) >> FRACTION_BITS
-        previous = int(codes[sample - 1]) >> 4 if sample else 0
-        dec = comparator(int(codes[sample]), c, previous, n)
+        c = (value + fraction_list[n]) >> FRACTION_BITS
+        previous = code_list[sample - 1] >> 4 if sample else 0
+        dec = comparator(code_list[sample], c, previous, n)
         if not cal_en:
             after[n] = words[level]
             continue
@@ -229,7 +235,7 @@ def converge(codes, comparator, decisions, cal_en=True):
         # Step the coefficient and the gear
         current = words[level]
         step = FINE_STEP if fine_gear else COARSE_STEP
-        new = saturate(current + (step if dec else -step))
+        new = min(max(current + (step if dec else -step), LOWEST), HIGHEST)
         pending = (level, new, sample)
         after[n] = new
         if not fine_gear and level == gear_level:

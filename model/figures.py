@@ -42,6 +42,13 @@ class Comparator:
         rng = np.random.default_rng(noise_seed)
         self.noise_v = rng.standard_normal(decisions) * parameters.comp_noise_v
 
+        # Keep plain floats for the loop, which calls once a decision
+        self._error = self.error_v.tolist()
+        self._noise = self.noise_v.tolist()
+        self._gain = float(parameters.sh_gain)
+        self._offset = float(parameters.comp_offset_v)
+        self._step = float(self.step_v)
+
     def referred_offset_lsb(self):
         return self.parameters.comp_offset_v / self.parameters.sh_gain / self.step_v
 
@@ -51,9 +58,9 @@ class Comparator:
     def __call__(self, code, c, previous, n):
         address = code >> 4
         change = address - previous
-        memory = (-self.memory_slope * change + self.memory_bow * abs(change)) * self.step_v
-        sensed = self.parameters.sh_gain * (self.error_v[address, c + 32] + memory)
-        return int(self.sign * (sensed + self.parameters.comp_offset_v + self.noise_v[n]) > 0)
+        memory = (-self.memory_slope * change + self.memory_bow * abs(change)) * self._step
+        sensed = self._gain * (self._error[address][c + 32] + memory)
+        return int(self.sign * (sensed + self._offset + self._noise[n]) > 0)
 
 
 def input_codes(seed, decisions, idle=0):

@@ -35,14 +35,14 @@ def test_window_charge_of_a_late_step():
 
 def test_line_figures_take_rise_and_fall_in_either_order():
     print("checking rise and fall charges for a line that starts on OUTN and one on OUTP")
-    charges = np.array([0.0, 1e-15, 5e-15, -3e-15])
-    current, rise, fall = agreement_charges.line_figures([1, 1, 0, 1], charges, np.array([CURRENT, CURRENT, -CURRENT, CURRENT]))
-    assert (current, rise, fall) == pytest.approx((CURRENT, -4e-15, 4e-15))
-    current, rise, fall = agreement_charges.line_figures([0, 0, 1, 0], charges, np.array([-CURRENT, -CURRENT, CURRENT, -CURRENT]))
-    assert (current, rise, fall) == pytest.approx((CURRENT, 4e-15, -4e-15))
+    charges = np.array([1e-15, 5e-15, -3e-15])
+    current, rise, fall = agreement_charges.line_figures([1, 0, 1], charges, np.array([CURRENT, -CURRENT, CURRENT]))
+    assert (current, rise, fall) == pytest.approx((CURRENT, -4e-15, 4e-15), rel=1e-9, abs=1e-21)
+    current, rise, fall = agreement_charges.line_figures([0, 1, 0], charges, np.array([-CURRENT, CURRENT, -CURRENT]))
+    assert (current, rise, fall) == pytest.approx((CURRENT, 4e-15, -4e-15), rel=1e-9, abs=1e-21)
 
 
 def test_line_figures_refuse_a_current_on_the_wrong_side():
     print("checking that a swapped switch is refused")
     with pytest.raises(SystemExit):
-        agreement_charges.line_figures([1, 1, 0, 1], np.zeros(4), np.array([CURRENT, CURRENT, CURRENT, CURRENT]))
+        agreement_charges.line_figures([1, 0, 1], np.zeros(3), np.array([CURRENT, CURRENT, CURRENT]))

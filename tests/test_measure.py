@@ -270,7 +270,7 @@ def test_crossing_instant_refuses_garbled_input():
 
 # Switching instants of the charge deck's lines
 
-EDGES = np.array([5e-9, 10e-9, 15e-9, 20e-9])
+EDGES = np.array([5e-9, 10e-9, 15e-9])
 LINE_LEVEL = 200e-6
 
 
@@ -287,7 +287,7 @@ def line_current(rise_delay, fall_delay, states):
 
 def test_line_instants_tell_rise_from_fall_in_either_order():
     print("checking rise 1.10 ns, fall 1.25 ns and then rise 1.30 ns, fall 1.05 ns")
-    for states, rise_delay, fall_delay in (([0, 0, 1, 0], 1.10e-9, 1.25e-9), ([1, 1, 0, 1], 1.30e-9, 1.05e-9)):
+    for states, rise_delay, fall_delay in (([0, 1, 0], 1.10e-9, 1.25e-9), ([1, 0, 1], 1.30e-9, 1.05e-9)):
         time, current, levels = line_current(rise_delay, fall_delay, states)
         rise, fall = agreement_charges.line_instants(time, current, states, EDGES, levels)
         assert rise == pytest.approx(rise_delay, abs=1.5e-12)
@@ -295,7 +295,7 @@ def test_line_instants_tell_rise_from_fall_in_either_order():
 
 
 def test_line_instants_refuse_a_line_that_never_switches():
-    states = [0, 0, 1, 0]
+    states = [0, 1, 0]
     time, _, levels = line_current(1e-9, 1e-9, states)
     with pytest.raises(ValueError):
         agreement_charges.line_instants(time, np.full(time.size, -LINE_LEVEL), states, EDGES, levels)
