@@ -3,7 +3,7 @@ Sylca datasheet
 
 Sylca is a 10-bit, 200 MS/s current-steering transmit DAC hard macro on SKY130 at 1.8 V. It steers 4 mA of full-scale current into two on-chip 50 ohm loads, so you get a differential output of 0.4 V peak to peak with a 0.39 mV LSB and no external termination. Fifteen unary MSB cells of 64 LSB carry the coarse code and a 7-bit binary fine section the rest. A background calibration compares each MSB level with a 64-segment resistor string and corrects its static error in the digital domain with a multipath sign-error LMS filter (A. Fenaroli, "Techniques for High Speed and Low Power Digital-to-Analog Converters", doctoral dissertation, Politecnico di Milano, 2014, sections 4.4 and 4.5). You feed it a code on every clock edge, a 62.5 uA reference current and a clock, and it calibrates itself while it converts.
 
-Every figure below names the run that made it. Unless a row says otherwise, it comes from the clean-clone CI run of revision 7310123, in which ``bash .ci/run`` ran ``signoff run`` on ``signoff/sylca.toml`` and ``signoff/msb_core.toml`` in 20.6 minutes on 8 cores and exited 0 with SIGNOFF OPEN. The model's figures and the plots are the same as in the earlier CI run of revision fc37aa2.
+Every figure below names the run that made it. Unless a row says otherwise, it comes from the clean-clone CI run of revision bec8f64, in which ``bash .ci/run`` ran ``signoff run`` on ``signoff/sylca.toml`` and ``signoff/msb_core.toml`` in 23.0 minutes on 8 cores and exited 0 with SIGNOFF OPEN.
 
 Default conditions
 ------------------
@@ -89,7 +89,31 @@ Pins
 Timing
 ------
 
-D is registered on the rising edge of CLK. The analog output follows D by three clock periods plus the switch drivers' delay of about 0.7 ns at tt. The logic's outputs T, F, REF_A and COMP_CLK must change no earlier than 1.5 ns after the CLK pin's edge, because the drivers retime T and F on that same edge. The routed logic passes them through latches that open when CLK falls, so they change 2.8 ns (fast corner) to 3.8 ns (slow corner) after the edge, while the co-simulation drives them 1.5 ns after it. SAMPLE must settle within 1.5 ns of the edge, because the sample-and-hold tracks from SAMPLE's edge to the next CLK edge and SAMPLE must fall before CLK does. The routed SAMPLE settles 1.72 ns after the edge at the slow corner, which is open (see Calibration logic).
+D is registered on the rising edge of CLK. The analog output follows D by three clock periods plus the switch drivers' delay: the lines switch 0.40 ns (ff_hot), 0.47 ns (tt) and 0.73 ns (ss_cold) after the CLK edge on average. The logic's outputs T, F, REF_A and COMP_CLK must change no earlier than 1.5 ns after the CLK pin's edge, because the drivers retime T and F on that same edge. The routed logic passes them through latches that open when CLK falls, and SAMPLE leaves a flop of its own, which must settle within 1.5 ns of the edge, because the sample-and-hold tracks from SAMPLE's edge to the next CLK edge and SAMPLE must fall before CLK does. The table gives the routed delays after the CLK edge that the whole-circuit benches use at each corner (flow bench, the latest change at ss_n40C_1v60 and tt_025C_1v80, the earliest at ff_100C_1v95).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - ss_cold
+     - tt
+     - ff_hot
+   * - T, F
+     - 4.482 ns
+     - 3.409 ns
+     - 2.942 ns
+   * - REF_A
+     - 3.743 ns
+     - 3.086 ns
+     - 2.761 ns
+   * - COMP_CLK
+     - 4.311 ns
+     - 3.385 ns
+     - 2.943 ns
+   * - SAMPLE
+     - 1.245 ns
+     - 0.580 ns
+     - 0.331 ns
 
 Calibration samples the output in one period of every four. When the sampled code lies on the string's 16-LSB grid (D[3:0] = 0), the comparator judges the held output against the reference two periods later, and the coefficient of level D[9:6] moves by one step. With uniformly distributed codes one sample in sixteen is on the grid, so the loop makes 3.1 million decisions a second at 200 MS/s.
 
@@ -139,16 +163,26 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - 73.5%, missed
      - ss_cold
      - model
-   * - Calibrated SFDR, 17/128 fs
+   * - Calibrated SFDR, 17/128 fs, with every line's rise and fall charge
      - at least 60 dB
-     - 67.58 dB
-     - tt, seed 16
-     - model, 20 seeds a corner
-   * - Calibrated SFDR, 57/128 fs (stretch)
+     - 65.88 dB (70.44 dB without the charges)
+     - ss_cold, seed 1
+     - model with the charge deck, 20 seeds a corner
+   * - Calibrated SFDR, 57/128 fs, with the charges (stretch)
      - at least 55 dB
-     - 67.59 dB
-     - tt, seed 16
-     - model, 20 seeds a corner
+     - 64.89 dB
+     - ss_cold, seed 8
+     - model with the charge deck, 20 seeds a corner
+   * - Spread (sigma) of the switching instants, lines of 16 LSB or more, worse direction
+     - at most 8 ps (own row)
+     - 5.81 ps
+     - ss_cold, seed 3
+     - charge deck, 20 seeds a corner
+   * - Mean instant steered to OUTN less steered to OUTP, the same lines
+     - at most 5 ps (own row)
+     - 2.135 ps
+     - ss_cold, seed 19
+     - charge deck, 20 seeds a corner
    * - Decisions until every coefficient stays within 0.25 LSB of final
      - at most 65536
      - 38559
@@ -161,22 +195,22 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - model, 200 seeds
    * - Uncalibrated SFDR, model against extracted array, 17/128 fs over 128 samples
      - at most 3 dB apart
-     - 0.01 to 1.14 dB apart (array 48.55 to 70.28 dB), three seeds a corner; outside CI, because a run takes 402 to 516 CPU-seconds (``signoff sim benches/agreement.toml agreement --samples 3`` on the work tree of revision da6fbd9)
+     - 0.03 to 2.33 dB apart over three seeds a corner (array 65.74 to 73.58 dB), run outside CI because the nine runs take about 105 CPU-minutes (``make agreement`` on revision bec8f64, 678 to 732 CPU-seconds a run)
      -
      - extracted array and model
    * - Ramp INL, 128 points in steps of 8 codes, logic in the loop
      - at most 1.0 LSB
-     - 0.0063 LSB
+     - 0.0176 LSB
      - tt
      - whole circuit, extracted
    * - Largest error of an 8-code ramp step
      - at most 1.0 LSB
-     - 0.0298 LSB
-     - ss_cold
+     - 0.0389 LSB
+     - ff_hot
      - whole circuit, extracted
    * - Full-scale step settling to 0.5 LSB
      - at most 4 ns
-     - 2.459 ns
+     - 1.261 ns
      - ss_cold
      - array, extracted
    * - Wake-up to within 1 LSB after PD falls
@@ -186,12 +220,12 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - whole circuit, extracted
    * - Power-down current, logic leakage included
      - at most 10 uA
-     - 8.126 uA (analog 0.707 uA, logic 1.15 x 6.451 uA)
+     - 8.121 uA (analog 0.714 uA, logic 1.15 x 6.441 uA)
      - ff_hot
      - whole circuit and OpenSTA on the synthesised logic
    * - Analog power, 200 MS/s, codes alternating 0 and 1023
      - at most 24 mW
-     - 9.483 mW
+     - 11.026 mW
      - tt
      - whole circuit, extracted
    * - Comparator offset sigma, 30 mismatch samples
@@ -205,9 +239,9 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - ss_cold to ff_hot
      - .noise of the preamplifier plus kT/C of the hold capacitors
 
-The power-down row adds 1.15 times OpenSTA's leakage of the synthesised logic at ff_100C_1v95. The routed logic of the same CI run (flow bench) leaks 7.255 uA at ff_100C_1v95, 1.125 times the synthesised figure, so the row's allowance of 1.15 times covers the flow's latches, buffers and clock tree.
+The power-down row adds 1.15 times OpenSTA's leakage of the synthesised logic at ff_100C_1v95. The routed logic of the same CI run (flow bench) leaks 7.283 uA at ff_100C_1v95, 1.131 times the synthesised figure, so the row's allowance of 1.15 times covers the flow's latches, buffers and clock tree.
 
-Note that the model's calibrated SFDR rows carry no dynamic mismatch. The extracted array's uncalibrated SFDR at 17/128 fs reads 48.55 to 70.28 dB over three seeds at each corner (agreement bench), limited by second to fourth harmonics from the drivers' and switches' timing mismatch, and the model's dynamic current model, with a rise and a fall charge for each line measured on the same mismatch draws, follows the array within 1.14 dB there. Calibration corrects static errors only, so these harmonics will stay in the calibrated spectrum, and at some seeds they lie below the 60 dB of the calibrated SFDR row. The calibrated SFDR with the dynamic model has not been run.
+Calibration corrects static errors only, so the calibrated spectrum keeps the harmonics of the switching's timing. The calibrated SFDR rows therefore come from the model with a rise and a fall charge for every line, measured by the charge deck at the same corner and seed on the array's own mismatch draws, and with each period of the record integrated exactly. The drivers switch every line of 16 LSB or more within 5.81 ps (sigma) of the others and within 2.135 ps between the two directions at the worst seed, so against the charge-free figure of the same seed the charges lower the calibrated SFDR by at most 4.6 dB (65.88 against 70.44 dB at the worst seed) and raise it at some seeds by up to 2.8 dB. The instants carry about 2 ps rms of numerical noise from the placement of the simulator's time points, which the spread figure includes.
 
 The full-scale swing differs between corners because the loads are on-chip poly resistors. The string is the same poly and its current comes from the same bias, so the reference scales with the output and calibration is unaffected.
 
@@ -249,16 +283,16 @@ Power and area
      - Value
      - Source
    * - Analog power at 200 MS/s, tt
-     - 9.491 mW
+     - 11.026 mW
      - power bench, whole circuit
    * - Power-down current, ff_hot
-     - 8.126 uA
+     - 8.121 uA
      - pd bench
    * - Drawn MSB core
      - 470.1 x 71.0 um, 33376 um2
      - layout/msb_core.tcl
    * - Logic core after the stock flow
-     - 28780 um2
+     - 28702 um2
      - flow bench
 
 The logic's dynamic power is not simulated.
@@ -274,27 +308,27 @@ Calibration logic
      - Run
    * - Logic bench, every output and coefficient against the model at every period
      - 0 mismatches in 98888 periods, 3626 decisions
-     - CI run of 7310123
+     - CI run of bec8f64
    * - Unknown output bits after reset, RTL and synthesised netlist with the kit's cell models
      - 0
-     - reset test of ``logic/reset_test.py``, outside that CI run
+     - reset test of ``logic/reset_test.py``, CI run of bec8f64
    * - Routing violations, stock OpenROAD flow (sky130hd)
      - 0
-     - flow bench, CI run of 7310123
+     - flow bench, CI run of bec8f64
    * - Worst slack with a 5% derate, slow and fast Liberty
-     - -0.225 ns (SAMPLE at ss_n40C_1v60, which must settle within 1.5 ns of the edge), not met; 0.000 ns fast
-     - flow bench, CI run of 7310123
+     - 0.000 ns slow (REF_A at ss_n40C_1v60, which must settle 1.25 ns before the next edge), 0.072 ns fast
+     - flow bench, CI run of bec8f64
    * - Earliest change of T, F, REF_A and COMP_CLK after the CLK edge, fast corner
-     - 2.79 ns, against the 1.5 ns the drivers need
-     - flow bench, CI run of 7310123
+     - 2.752 ns, against the 1.5 ns the drivers need
+     - flow bench, CI run of bec8f64
    * - Routed leakage at ff_100C_1v95
-     - 7.255 uA, 1.125 times the synthesised 6.451 uA
-     - flow bench, CI run of 7310123
+     - 7.283 uA, 1.131 times the synthesised 6.441 uA
+     - flow bench, CI run of bec8f64
 
 Plots
 -----
 
-Each plot names its run under it. The model plots show ss_cold seed 16, the seed with the largest calibrated INL of that run. The plots are made by ``doc/plots.py`` from the run's folders.
+Each plot names its run under it. The INL and convergence plots show ss_cold seed 16, the seed with the largest calibrated INL of that run, and the spectra the model_sfdr seed with the lowest calibrated SFDR. The plot of the switching instants puts the charge deck of the earlier drivers (revision 7fa7c47, ss_cold seed 1) beside the present ones. The plots are made by ``doc/plots.py`` from the run's folders.
 
 .. image:: inl.png
 
@@ -305,5 +339,7 @@ Each plot names its run under it. The model plots show ss_cold seed 16, the seed
 .. image:: step.png
 
 .. image:: wake.png
+
+.. image:: instants.png
 
 .. image:: msb_core_layout.png

@@ -269,7 +269,7 @@ Cost of the array transient
 
 The agreement's array transient at tt took 646 s of analysis, 504 s of it in device load, for 19453 accepted time points and 87689 iterations (``signoff sim benches/agreement.toml agreement --corner tt --samples 2`` on revision 7fa7c47, two seeds side by side). Looser step control does not keep the figure. With trtol at 1 and chgtol at 1e-13 the same deck took 11374 time points, but its 128 samples moved by 0.63 mV rms and its SFDR from 56.2 to 64.2 dB. On an intermediate state of the new drivers, trtol at 7 read 1.5 dB away from trtol at 1 with a 400 ps step cap, which itself saved nothing. These decks were copied from that run and run by hand, and are not kept.
 
-The fine section's 254 unit devices were then written as one fine_unit instance a bit, with as many fingers and mult set, so that each bit kept the mismatch of separate units. The same deck took 384 s of device load in place of 526 s with the same number of iterations. The merge also moved every later mismatch draw of the mismatch bench, and replica_match read 0.227% at ss_cold against its 0.2% limit (0.169% before), close to the 0.18% that a replica of 16 units against the mean of 127 gives at 0.64% a unit. The fine section is separate units again, one instance a unit as its design has it. With the redesigned drivers, which added 152 MOSFETs to the array, the transient at ss_cold took 632 and 658 CPU-seconds (two seeds side by side, merged fine section), so the nine runs of the agreement row take about 100 CPU-minutes, and the bench stays outside CI.
+The fine section's 254 unit devices were then written as one fine_unit instance a bit, with as many fingers and mult set, so that each bit kept the mismatch of separate units. The same deck took 384 s of device load in place of 526 s with the same number of iterations. The merge also moved every later mismatch draw of the mismatch bench, and replica_match read 0.227% at ss_cold against its 0.2% limit (0.169% before), close to the 0.18% that a replica of 16 units against the mean of 127 gives at 0.64% a unit. The fine section is separate units again, one instance a unit as its design has it. With the redesigned drivers, which added 152 MOSFETs to the array, the transient at ss_cold took 632 and 658 CPU-seconds (two seeds side by side, merged fine section), With separate units again, ``make agreement`` on revision bec8f64 took 678 to 732 CPU-seconds a run, nine runs beside each other on 8 cores, and read the model within 0.03 to 2.33 dB of the array (65.74 to 73.58 dB). The nine runs of the agreement row take about 105 CPU-minutes, and the bench stays outside CI.
 
 Whole-circuit benches slower with the matched drivers
 -----------------------------------------------------

@@ -186,7 +186,7 @@ The redesign of the drivers and the clock tree for matched timing, and the move 
      - Rows ``timing_spread`` and ``timing_direction``.
    * - The agreement bench and ``model_sfdr`` would take CI past its 180 CPU-minutes.
      - Serious
-     - The loop and preset benches, which judge only the sign of decisions, bypass the devices that do not move. The agreement's array transient still takes about 100 CPU-minutes for its nine runs, looser step control moves its figure by several dB, and merging the fine section's units moved the mismatch draws of the replica row past its limit, so the agreement stays outside CI.
+     - The loop and preset benches, which judge only the sign of decisions, bypass the devices that do not move, and the charge deck runs in for one period in place of two. CI then took 156.3 CPU-minutes with ``model_sfdr`` in it. The agreement's array transient still takes about 105 CPU-minutes for its nine runs, looser step control moves its figure by several dB, and merging the fine section's units moved the mismatch draws of the replica row past its limit, so the agreement stays outside CI.
      - ``.ci/run`` prints its CPU total, stated in the README. Row ``agreement`` in ``signoff/pending``.
    * - SAMPLE settled 1.72 ns after the CLK edge at ss_n40C_1v60 against 1.5 ns, and REF_A 0.089 ns past its bound behind it.
      - Serious

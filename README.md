@@ -24,28 +24,29 @@ Sylca is a 10-bit, 200 MS/s current-steering transmit DAC hard macro for the I/Q
 
 ## Results
 
-The figures below come from the clean-clone run of `bash .ci/run` on revision 7310123 (2026-12-21, 20.6 minutes on 8 cores, 122.9 CPU-minutes, exit 0 with SIGNOFF OPEN), which runs `signoff run` on `signoff/msb_core.toml` and `signoff/sylca.toml`, unless a row names another run. The model's figures are the same as in the earlier runs of fc37aa2 and 507a465. Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The MSB core is drawn, and every bench that holds it (array_step, wake, pd, power, top, loop, preset) simulates its extracted netlist, capacitance only. The other blocks are schematics with estimated wire loads. The model rows take their parameters from block simulations at the same corner and mismatch seed (`benches/model_blocks.py`). The datasheet, `doc/datasheet.rst`, gives every figure with its conditions and plots.
+The figures below come from the clean-clone run of `bash .ci/run` on revision bec8f64 (2026-12-21, 23.0 minutes on 8 cores, 156.3 CPU-minutes, exit 0 with SIGNOFF OPEN), which runs `signoff run` on `signoff/msb_core.toml` and `signoff/sylca.toml`, unless a row names another run. Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The MSB core is drawn, and every bench that holds it (array_step, wake, pd, power, top, loop, preset) simulates its extracted netlist, capacitance only. The other blocks are schematics with estimated wire loads. The model rows take their parameters from block simulations at the same corner and mismatch seed (`benches/model_blocks.py`), and the calibrated SFDR rows also take each line's current, rise and fall charge and switching instants from the charge deck at that corner and seed (`benches/agreement_charges.py`, run by `benches/model_sfdr.py`). The datasheet, `doc/datasheet.rst`, gives every figure with its conditions and plots.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
 | Calibrated INL at most 1.0 LSB | 95% of 200 seeds | 100% (worst 0.94 LSB) | ss_cold | model |
-| Calibrated SFDR, 17/128 fs | at least 60 dB | 67.58 dB | tt, seed 16 | model, 20 seeds a corner |
+| Calibrated SFDR, 17/128 fs, with every line's rise and fall charge | at least 60 dB | 65.88 dB (70.44 dB without the charges) | ss_cold, seed 1 | model with the charge deck, 20 seeds a corner |
+| Calibrated SFDR, 57/128 fs, with the charges (stretch) | at least 55 dB | 64.89 dB | ss_cold, seed 8 | model with the charge deck, 20 seeds a corner |
 | Coefficients within 0.25 LSB of final | at most 65536 decisions | 38559 | ss_cold, seed 64 | model, 200 seeds |
-| Uncalibrated SFDR, model against extracted array | at most 3 dB | 0.01 to 1.14 dB apart (array 48.55 to 70.28 dB), three seeds a corner, outside CI because a run takes 402 to 516 CPU-seconds (`signoff sim benches/agreement.toml agreement --samples 3` at each corner, on the work tree of revision da6fbd9) | | extracted array and model |
-| Ramp INL, whole circuit with the logic in the loop | at most 1.0 LSB | 0.0063 LSB | tt | transistors, extracted core |
-| Ramp DNL of an 8-code step, whole circuit | at most 1.0 LSB | 0.0298 LSB (from 0.0046) | all three | transistors, extracted core |
-| Full-scale step settling to 0.5 LSB, array | at most 4 ns | 2.459 ns (from 1.345) | all three | transistors, extracted core |
+| Uncalibrated SFDR, model against extracted array | at most 3 dB | met outside CI, 0.03 to 2.33 dB apart over three seeds a corner (array 65.74 to 73.58 dB), and open in CI because the nine runs take about 105 CPU-minutes (`make agreement` on revision bec8f64, 678 to 732 CPU-seconds a run) | | extracted array and model |
+| Ramp INL, whole circuit with the logic in the loop | at most 1.0 LSB | 0.0176 LSB | tt | transistors, extracted core |
+| Ramp DNL of an 8-code step, whole circuit | at most 1.0 LSB | 0.0389 LSB (from 0.0183) | all three | transistors, extracted core |
+| Full-scale step settling to 0.5 LSB, array | at most 4 ns | 1.261 ns (from 0.831) | all three | transistors, extracted core |
 | Full-scale step settling to 0.5 LSB, core alone | at most 4 ns | 1.14 ns (from 0.903) | all three | extracted core |
 | Wake-up to 1 LSB after PD falls | at most 2 us | 485 ns (from 435) | all three | transistors, extracted core |
-| Power-down current with the logic's leakage | at most 10 uA | 8.126 uA (analog 0.707 uA, logic 1.15 x 6.451 uA) | ff_hot | transistors and OpenSTA |
-| Analog power at 200 MS/s | at most 24 mW | 9.483 mW | tt | transistors, extracted core |
+| Power-down current with the logic's leakage | at most 10 uA | 8.121 uA (analog 0.714 uA, logic 1.15 x 6.441 uA) | ff_hot | transistors and OpenSTA |
+| Analog power at 200 MS/s | at most 24 mW | 11.026 mW | tt | transistors, extracted core |
 | Comparator offset sigma, 30 mismatch samples | at most 2 mV | 1.602 mV (from 1.343) | all three | transistors |
 | Logic against the model, every period | 0 mismatches | 0 | | Icarus |
 | Unknown output bits after reset, RTL and synthesised netlist | 0 | 0 | | Icarus |
 | Routing violations, stock OpenROAD flow | 0 | 0 | | OpenROAD, flow bench |
-| Worst slack, slow and fast Liberty, 5% derate | at least 0 ns | -0.225 ns slow (SAMPLE at ss_n40C_1v60), missed; 0.000 ns fast | | OpenSTA on the routed netlist |
+| Worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.000 ns slow (REF_A at ss_n40C_1v60), 0.072 ns fast | | OpenSTA on the routed netlist |
 
-The project's own rows hold these checks, each met with 0 in that run:
+The project's own rows hold these checks, each met in that run:
 
 | Row | What it checks | Bench |
 |---|---|---|
@@ -53,10 +54,12 @@ The project's own rows hold these checks, each met with 0 in that run:
 | preset_sign | every coefficient preset to -8 and then +8 LSB, D = 64 and then 960 sampled with the opposite code in the other three periods, and every one of the 16 decisions has the right sign | preset, whole circuit with the logic, three corners |
 | sense_errors | eight full-range tap changes (taps 4 and 60) with the DAC 2 LSB above or below the reference, no wrong decision | sense, reference, S/H and comparator, three corners |
 | inl_cal_seeds | calibrated INL at most 1.0 LSB on each of two seeds at ss_cold (0.32 and 0.62 LSB), the short run that the fine section's planted fault aims at | model_seed |
+| timing_spread | spread (sigma) of the switching instants of the lines of 16 LSB or more (T0 to T14, F4 to F6), the worse of the two directions, at most 8 ps: worst 5.81 ps (ss_cold, seed 3) | model_sfdr's charge deck, 20 seeds at three corners |
+| timing_direction | mean instant of a line steered to OUTN less that of one steered to OUTP over the same lines, at most 5 ps: worst 2.135 ps (ss_cold, seed 19) | model_sfdr's charge deck, 20 seeds at three corners |
 
-The planted faults are caught in the same run: VREFP and VREFN exchanged between the reference and the S/H (row sense_errors), one cell's OUTP and OUTN straps exchanged in the drawn core (LVS), bit 3 of the fine section built from sixteen units (row inl_cal_seeds, 8.4 and 11.3 LSB) and the update's sign reversed for level 11 (row logic_bench, 98849 periods of 98888 wrong). The core row comes from `signoff run signoff/msb_core.toml`, which also passes DRC in KLayout and Magic and LVS in netgen, and ends in SIGNOFF PASS. The open items are listed in `signoff/pending`, which `make check` prints. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (see `doc/crossings.rst`), and every block passes there.
+The planted faults are caught in the same run: VREFP and VREFN exchanged between the reference and the S/H (row sense_errors), one cell's OUTP and OUTN straps exchanged in the drawn core (LVS), bit 3 of the fine section built from sixteen units (row inl_cal_seeds, 8.40 and 11.33 LSB) and the update's sign reversed for level 11 (row logic_bench, 98849 periods of 98888 wrong). The core row comes from `signoff run signoff/msb_core.toml`, which also passes DRC in KLayout and Magic and LVS in netgen, and ends in SIGNOFF PASS. The open items are listed in `signoff/pending`, which `make check` prints. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (see `doc/crossings.rst`), and every block passes there.
 
-Note these weak points of this revision. The fine unit's spread reads 0.73% at ss_cold against 0.75%. After a full-range tap change at ss_cold a decision is still shifted by about +1.2 or -0.4 LSB at the DAC output, depending on the direction of the change, and the model carries that shift. The calibrated INL is above the uncalibrated INL on most seeds (datasheet, calibration). The calibrated SFDR rows come from the model without the dynamic charges, which calibration does not correct and which put the extracted array's uncalibrated SFDR at 48.55 to 70.28 dB, so those rows read high until the calibrated runs carry them. The loop bench is the longest run of CI (585 to 639 CPU-seconds a corner, see Running it). The routed logic misses setup by 0.225 ns on SAMPLE at the slow corner, and its outputs other than SAMPLE change 2.8 to 3.8 ns after the CLK edge, later than the 1.5 ns that the whole-circuit benches model. The sense deck has been run with REF_A and COMP_CLK that late, the drivers have not.
+Note these weak points of this revision. The agreement of the model with the extracted array is not run in CI, because with the matched drivers its nine array transients take about 105 CPU-minutes (`signoff/pending`). The fine unit's spread reads 0.73% at ss_cold against 0.75%, and the replica's 0.169% against 0.2%, close enough that other mismatch draws read 0.227% once (`doc/design_notes.rst`). REF_A settles 3.743 ns after the CLK edge at ss_n40C_1v60 against its 3.75 ns bound, which leaves the slow slack at 0.000 ns. The switching instants carry about 2 ps rms of numerical noise from the placement of the simulator's time points, and the timing rows read it as spread. After a full-range tap change at ss_cold a decision is still shifted by about +1.2 or -0.4 LSB at the DAC output, depending on the direction of the change, and the model carries that shift. The calibrated INL is above the uncalibrated INL on most seeds (datasheet, calibration). The sense bench drives REF_A, SAMPLE and COMP_CLK 1.5 ns after the edge, not at the routed delays, which only the whole-circuit benches use.
 
 ## Matching and correction range
 
@@ -135,9 +138,9 @@ Run the tests, which build everything from source (logic, stimuli, the drawn cor
 make check
 ```
 
-`.ci/run` calls `make check` and prints the CPU time of every process it waited for. The last clean-clone run, of revision 1208360 with an empty HOME on an 8-core machine of this kind, took 123.3 CPU-minutes and 20.9 minutes (the run of 7310123, which made the figures above, took 122.9 and 20.6), within the project's 180 CPU-minutes, and it includes the logic's stock flow (about 6 CPU-minutes). The agreement bench is not in it, because its nine runs would add about 70 CPU-minutes. The longest single runs are the loop bench (585 to 639 CPU-seconds a corner), the top bench (238 to 331) and the wake bench (234 to 248), measured with `signoff sim` at each corner beside other jobs (load average 3.5 to 5.5) when their step control was last changed, and the flow (340 CPU-seconds in that CI run). The 240 model runs took 24.9 CPU-minutes together in the run of 7310123, at most 8.4 CPU-seconds each, so the transistor benches, the logic's checks and the builds took about 92 CPU-minutes with the flow included.
+`.ci/run` calls `make check` and prints the CPU time of every process it waited for. The last clean-clone run, of revision bec8f64 with an empty HOME on an 8-core machine of this kind, took 156.3 CPU-minutes and 23.0 minutes, within the project's 180 CPU-minutes, and it includes the logic's stock flow. The run before it, of revision 2bf4815 with the longer charge deck, took 180.7 CPU-minutes. In the run of bec8f64 the loop bench took 508 to 578 CPU-seconds a corner, the top bench 371 to 413, the wake bench 302 to 310, the preset bench 158 to 180, the 60 model_sfdr runs 22.1 CPU-minutes together (15 to 31 CPU-seconds each) and the 200 model runs 22.3 (5 to 8 each). The agreement bench is not in it, because its nine runs would add about 100 CPU-minutes.
 
-While you design, run one bench at one corner, for example `signoff sim signoff/sylca.toml array_step --corner tt`. `make layout` writes the drawn core to `build/gds/msb_core.gds` and its extracted netlist to `build/layout/msb_core.spice`. `make crossings` runs each block's shortest bench at six crossings of the ranges, outside CI, and writes `build/crossings/table.md` (about 60 CPU-minutes). `make agreement` runs the agreement bench, three seeds at each corner, outside CI (7 to 9 CPU-minutes a run), into `build/agreement/`. Two developer decks stay outside the sign-off configuration, because no row reads them: `benches/sense_chain.sp` (reference, S/H and comparator at grid codes) and `benches/logic_smoke.sp` (the logic in co-simulation). `make -C logic check` runs the logic's own Icarus testbench, which pytest also runs.
+While you design, run one bench at one corner, for example `signoff sim signoff/sylca.toml array_step --corner tt`. `make layout` writes the drawn core to `build/gds/msb_core.gds` and its extracted netlist to `build/layout/msb_core.spice`. `make crossings` runs each block's shortest bench at six crossings of the ranges, outside CI, and writes `build/crossings/table.md` (about 60 CPU-minutes). `make agreement` runs the agreement bench, three seeds at each corner, outside CI (about 11 CPU-minutes a run), into `build/agreement/`. Two developer decks stay outside the sign-off configuration, because no row reads them: `benches/sense_chain.sp` (reference, S/H and comparator at grid codes) and `benches/logic_smoke.sp` (the logic in co-simulation). `make -C logic check` runs the logic's own Icarus testbench, which pytest also runs.
 
 `signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`, with its best figure and reason, and the check passes while that holds. `SIGNOFF FAIL` fails the check.
 
