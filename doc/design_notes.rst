@@ -230,7 +230,7 @@ The clean-clone CI run of revision d4c7665 ended in SIGNOFF FAIL with an error i
 Calibrated SFDR read without the switching charges
 --------------------------------------------------
 
-The model bench gave the calibrated SFDR rows 67.6 dB at the worst seed from a record that carried no switching charges and sampled each oversampled step at its end, which counts almost none of a charge that settles within a step. With the blocks and charges of three agreement runs at ss_cold on revision 7fa7c47, the calibrated record with each line's rise and fall charge and each period integrated exactly read 47.8 to 59.3 dB at 17/128 fs, against 70.8 to 74.3 dB without the charges, and the end-of-step grid still read 68.5 dB where the exact means read 47.8 dB. The rows now come from the ``model_sfdr`` bench, which runs the charge deck at its own corner and seed, calibrates, and integrates each period of the calibrated record exactly. ``calibrated_record`` in ``model/figures.py`` is the one record of both benches and the plots.
+The model bench gave the calibrated SFDR rows 67.6 dB at the worst seed from a record that carried no switching charges and sampled each oversampled step at its end, which counts almost none of a charge that settles within a step. The first ``model_sfdr`` run at ss_cold, with the drivers of revision 7fa7c47, read 48.1 to 59.8 dB at 17/128 fs over three seeds with each line's rise and fall charge and each period integrated exactly (``signoff sim signoff/sylca.toml model_sfdr --corner ss_cold --samples 3``). On a test record with one raised charge the end-of-step grid read 67.96 dB where the exact means read 60.00 dB (``tests/test_model_sfdr.py``). The rows now come from the ``model_sfdr`` bench, which runs the charge deck at its own corner and seed, calibrates, and integrates each period of the calibrated record exactly. ``calibrated_record`` in ``model/figures.py`` is the one record of both benches and the plots.
 
 Calibrated record without its predecessor
 -----------------------------------------

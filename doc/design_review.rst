@@ -160,11 +160,11 @@ The redesign of the drivers and the clock tree for matched timing, and the move 
      - Severity
      - Fix
      - Covered by
-   * - The calibrated SFDR rows read 67.6 dB from a model without switching charges, while with the charges measured at ss_cold the same runs gave 47.8 to 59.3 dB. Calibration does not correct timing.
+   * - The calibrated SFDR rows read 67.6 dB from a model without switching charges, while with the charges measured at ss_cold the first drivers gave 48.1 to 59.8 dB over three seeds. Calibration does not correct timing.
      - Fatal
      - The rows come from the ``model_sfdr`` bench, which measures every line's rise and fall charge on the array's own mismatch draws at its corner and seed, and prints the charge-free figure of each seed beside the charged one.
      - ``model_sfdr`` bench, rows ``sfdr_cal`` and ``sfdr_cal_57``, 20 seeds at each corner.
-   * - The calibrated record sampled each oversampled step at its end, which counts almost none of a charge that settles within the step (68.5 dB read where the exact period means read 47.8 dB).
+   * - The calibrated record sampled each oversampled step at its end, which counts almost none of a charge that settles within the step (67.96 dB read where the exact period means read 60.00 dB on a test record with one raised charge).
      - Serious
      - Each period of the calibrated record is integrated exactly, after a run-in of three periods.
      - pytest ``tests/test_model_sfdr.py``: the grid and the exact means agree without charges, and one raised fall charge gives the second harmonic of eq. 3.6 within 0.5 dB.
