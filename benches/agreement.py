@@ -2,14 +2,13 @@
 
 import json
 import os
-import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, "model")
+import bench_steps  # noqa: E402
 import dac  # noqa: E402
 import spectrum  # noqa: E402
 
@@ -22,21 +21,11 @@ SAME_DRAWS = ("msb_current_a", "fine_bit_current_a", "load_p_ohm", "load_n_ohm",
 
 
 def run(script):
-    """Run one of the bench's scripts and return what it printed."""
-    print(f"agreement: running {script}", file=sys.stderr)
-    result = subprocess.run([sys.executable, script], capture_output=True, text=True)
-    sys.stderr.write(result.stderr)
-    if result.returncode:
-        sys.stderr.write(result.stdout)
-        raise SystemExit(f"agreement: {script} failed")
-    return result.stdout
+    return bench_steps.run_script("agreement", script)
 
 
 def figure(text, name):
-    found = re.findall(rf"^{name} = ([-+0-9.eE]+)$", text, re.MULTILINE)
-    if not found:
-        raise SystemExit(f"agreement: no {name} printed")
-    return float(found[-1])
+    return bench_steps.printed_figure("agreement", text, name)
 
 
 def harmonic_levels(record):

@@ -2,14 +2,13 @@
 
 import json
 import os
-import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, "model")
+import bench_steps  # noqa: E402
 import dac  # noqa: E402
 import figures  # noqa: E402
 
@@ -28,21 +27,11 @@ def log(message):
 
 
 def run(script):
-    """Run one of the bench's scripts and return what it printed."""
-    log(f"running {script}")
-    result = subprocess.run([sys.executable, script], capture_output=True, text=True)
-    sys.stderr.write(result.stderr)
-    if result.returncode:
-        sys.stderr.write(result.stdout)
-        raise SystemExit(f"model_sfdr: {script} failed")
-    return result.stdout
+    return bench_steps.run_script("model_sfdr", script)
 
 
 def figure(text, name):
-    found = re.findall(rf"^{name} = ([-+0-9.eE]+)$", text, re.MULTILINE)
-    if not found:
-        raise SystemExit(f"model_sfdr: no {name} printed")
-    return float(found[-1])
+    return bench_steps.printed_figure("model_sfdr", text, name)
 
 
 def read_json(folder, name):
