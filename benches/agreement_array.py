@@ -76,10 +76,12 @@ RCLK clk_source clk 50
 VPD pd_source 0 0
 RPD pd_source pd 200
 
-* T and F through 50 ohm with 100 ps edges, changing at the falling clock edges
-* so the drivers latch each state on the next rising edge. Plain PWL sources
-* drive them, so the transient tolerances are the deck's own, because an XSPICE
-* source makes ngspice force trtol to 1.
+* T and F through 50 ohm with 100 ps edges, crossing mid-supply at the routed
+* logic's latest output delay after each CLK edge, so the drivers latch each
+* state on the next edge with the least setup that the logic gives them. Plain
+* PWL sources drive them, so the transient tolerances are the deck's own,
+* because an XSPICE source makes ngspice force trtol to 1.
+.include {root}/benches/logic_delays.spice
 {drive}
 
 * Start every slave latch in the state of the first code, so the operating point
@@ -127,15 +129,17 @@ def sequence():
 
 def line_source(line, levels, vddd):
     """PWL source of one driver input for its level in every state, one state a period."""
-    # State j is latched on the (j + 1)-th rising edge and sent half a period ahead
+    # State j is latched on the (j + 1)-th rising edge and sent after the j-th,
+    # the whole waveform delayed by the logic's output delay
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
-            start = (index + 0.5) * PERIOD
+            start = index * PERIOD - 0.5 * EDGE
             points += [(start, levels[index - 1]), (start + EDGE, levels[index])]
     cards = [f"{time * 1e9:.3f}n {level * vddd:g}" for time, level in points]
     rows = [" ".join(cards[k:k + 8]) for k in range(0, len(cards), 8)]
-    return f"V{line.upper()} {line}_source 0 pwl(" + "\n+ ".join(rows) + f")\nR{line.upper()} {line}_source {line} 50"
+    return (f"V{line.upper()} {line}_source 0 pwl(" + "\n+ ".join(rows) + ") td={logic_output_delay}"
+            f"\nR{line.upper()} {line}_source {line} 50")
 
 
 def defined_subcircuits(path):
@@ -172,6 +176,7 @@ def stimulus(states, vdd, vddd):
 
     columns = list(zip(*states))
     return STIMULUS.format(
+        root=ROOT,
         drive="\n".join(line_source(line, column, vddd) for line, column in zip(LINES, columns)),
         initial="\n".join(initial),
     )

@@ -24,8 +24,8 @@ MSB_LINES = 15
 LINE_COUNT = len(array.LINES)
 CHARGE_FILE = "charges.json"
 # The static level of each window is the mean over this stretch after its
-# latching edge, once the master latches have followed the next state at the
-# falling edge and before the next output transition.
+# latching edge, once the transition has settled and before the next one. The
+# next state reaches the master latches inside it, behind the closed slave.
 QUIET = (3.4e-9, 4.9e-9)
 # The switches' currents must add up to the array's own within this share
 CURRENT_SUM_TOLERANCE = 1e-3
