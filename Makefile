@@ -58,7 +58,7 @@ crossings: all
 	$(PYTHON) benches/crossings.py
 
 # Model against the extracted array, three seeds at each corner, outside CI
-# because each run takes about 11 CPU-minutes; results go to build/agreement/
+# because each run takes 18 to 21 CPU-minutes; results go to build/agreement/
 agreement: all
 	@for corner in tt ss_cold ff_hot; do \
 	  signoff sim benches/agreement.toml agreement --corner $$corner --samples 3 -j 3 --out $(BUILD)/agreement/$$corner || exit 1; \

@@ -17,18 +17,22 @@ XB2N CKI CKB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3
 
 * Latch D and its complement side by side, so M and MB are equally driven and loaded when the
 * slave opens. A single-ended master with MB from an inverter put 2.1 ps between the directions.
-XDIP DB D VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 ; settles within half a period
-XDIN DB D VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; settles within half a period
-XMTN D CKB M VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; off the timed path
-XMTP D CKI M VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; off the timed path
-XMBN DB CKB MB VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; equal to the D side
-XMBP DB CKI MB VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; equal to the D side
+* The master must settle well before the slave opens, because the routed logic sets T and F
+* only about 0.5 ns before the CLK pin's edge at ss_cold. There QP and QN pass mid-supply at
+* most 0.26 ns after D does, and CKI rises 1.04 ns after D.
+XDIP DB D VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; drives the MB pass gate
+XDIN DB D VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; drives the MB pass gate
+XMTN D CKB M VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; pulls the falling side past the keeper
+XMTP D CKI M VDDA sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58 ; lifts the rising side to the rail
+XMBN DB CKB MB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; equal to the D side
+XMBP DB CKI MB VDDA sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58 ; equal to the D side
 
-* keepers, overridden by the transmission gates
-XMKP M MB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; weak
-XMKN M MB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; weak
-XMBKP MB M VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; weak
-XMBKN MB M VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; weak
+* Keep the keepers short, so their gates add little to the load of M and MB. The PMOS are
+* 0.6 um long for the same off-state leakage as the slave's.
+XMKP M MB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.6 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; weak against the pass gates
+XMKN M MB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; released once the other side falls
+XMBKP MB M VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.6 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; weak against the pass gates
+XMBKN MB M VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; released once the other side falls
 
 * Feed the slave from inverters, never from M and MB themselves, because the slave pair
 * would overwrite the master through its transmission gates.

@@ -196,3 +196,7 @@ The redesign of the drivers and the clock tree for matched timing, and the move 
      - Serious
      - The co-simulation delays each output group to its routed figure at each corner, and the flow bench prints those figures.
      - ``loop``, ``preset``, ``top`` and ``power`` benches at their corners. The ``sense`` bench keeps its pins 1.5 ns after the edge.
+   * - With T and F 0.52 ns before the latching edge (ss_cold), the drivers' masters were still settling and the array read 58.0 dB.
+     - Fatal
+     - Faster master latches, T and F settled by the edge.
+     - Row ``array_sfdr`` at the routed delay.

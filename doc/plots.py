@@ -110,6 +110,25 @@ def plot_spectra(run, out, label):
     save(figure, out / "spectrum.png", f"Model with switching charges, {run.name.replace('_', ' ')}, {label}")
 
 
+def plot_array_tone(spec, out, label):
+    """Uncalibrated spectrum of the array with T and F at the routed delay, at the three corners."""
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        run = spec / "array_tone" / corner
+        record = np.loadtxt(run / "array_samples.txt")
+        power = np.abs(np.fft.rfft(record))[1:] ** 2
+        level = 10 * np.log10(power / power.max())
+        frequency = np.arange(1, level.size + 1) / record.size
+        sfdr = figure_of(run / "command.log", "sfdr_array_db")
+        axis.plot(frequency, level, linewidth=0.7, label=f"{corner}, SFDR {sfdr:.1f} dB")
+    axis.set_xlabel("Frequency (fs)")
+    axis.set_ylabel("Power (dBc)")
+    axis.set_ylim(-130, 5)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    save(figure, out / "array_tone.png", f"array_tone bench, extracted core, 17/128 fs, nominal devices, {label}")
+
+
 def plot_transients(spec, out, label):
     """Full-scale step and wake-up at the three corners."""
     figure, axis = plt.subplots(figsize=SIZE)
@@ -170,6 +189,7 @@ def main():
     print(f"plots: spectra from {run}")
     plot_spectra(run, out, arguments.label)
     plot_transients(spec, out, arguments.label)
+    plot_array_tone(spec, out, arguments.label)
     if arguments.before:
         after = spec / "model_sfdr" / "ss_cold_sample_1" / "charges.json"
         plot_instants(arguments.before, after, out, arguments.label, arguments.before_label)

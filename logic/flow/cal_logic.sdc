@@ -21,10 +21,11 @@ set_input_delay -clock CLK -min 0.5 [get_ports {D[*] CAL_EN RST_N PD}]
 # edge, which is the hold of the drivers' master latches.
 set_output_delay -clock CLK -min -1.5 [all_outputs]
 
-# The switch drivers retime T and F on the next rising edge, in master
-# latches that close about 0.7 ns after the CLK pin's edge (tt), so T and F
-# may settle up to 0.5 ns after that edge.
-set_output_delay -clock CLK -max -0.5 [get_ports {T[*] F[*]}]
+# The switch drivers retime T and F on the next rising edge. Their switching
+# instants moved by 0.4 ps at most with T and F arriving up to 0.1 ns after
+# the CLK pin's edge, and by 24 to 33 ps with them 0.2 ns after it at
+# ff_hot, so T and F settle by that edge.
+set_output_delay -clock CLK -max 0.0 [get_ports {T[*] F[*]}]
 
 # The sample-and-hold tracks from SAMPLE's rising edge to the next CLK edge,
 # and SAMPLE must fall before CLK falls in the period after the hold, or the
