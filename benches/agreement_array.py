@@ -21,8 +21,8 @@ PERIOD = 5e-9
 RUN_IN_PERIODS = 3
 # Each sample is the mean over one whole period that starts this long after
 # the latching CLK edge at the tree input. The output starts to move 0.35 ns
-# after the edge at ff_hot, and the lines switch 0.40 ns (ff_hot), 0.47 ns (tt)
-# and 0.73 ns (ss_cold) after it on average, so each transition falls wholly
+# after the edge at ff_hot, and the lines switch 0.41 ns (ff_hot), 0.48 ns (tt)
+# and 0.74 ns (ss_cold) after it on average, so each transition falls wholly
 # into its own sample. The windows tile the record, so the choice moves only
 # the share of a glitch that lands in the sample before.
 WINDOW_DELAY = 0.2e-9

@@ -45,7 +45,7 @@ The locked corners pair slow transistors with low supply and cold, and fast tran
 Results
 -------
 
-The array_step, pd and wake rows come from ``python benches/crossings.py array_step pd`` and ``python benches/crossings.py wake`` with the matched-timing switch drivers and clock tree, and the wake bench with the logic's routed output delays, on the work tree of revision 7fa7c47 before this revision was committed (about 16 and 30 CPU-minutes). The sense, comp_offset and core_step rows come from ``make crossings`` on revision f48a5ae of the schematics with the extracted MSB core, with the core bench rerun after its post script's step check was lowered from 0.15 V to 0.12 V, and those blocks have not changed since. Each row is judged against its limit from the specification.
+The array_step, pd and wake rows come from ``python benches/crossings.py array_step pd wake`` on revision 9094b02, with the switch drivers whose master latches settle ahead of the routed T and F, and the wake bench with the logic's routed output delays. The sense, comp_offset and core_step rows come from ``make crossings`` on revision f48a5ae of the schematics with the extracted MSB core, with the core bench rerun after its post script's step check was lowered from 0.15 V to 0.12 V, and those blocks have not changed since. Each row is judged against its limit from the specification.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +57,7 @@ The array_step, pd and wake rows come from ``python benches/crossings.py array_s
      - Verdict
    * - array_step
      - ss_hot, ff_hot_low, ff_cold, ss_cold_high, ss_cold_rlow, ff_hot_rhigh
-     - settle_ns = 1.794, 1.019, 0.825, 0.972, 1.092, 1.063
+     - settle_ns = 1.847, 1.017, 0.834, 0.963, 1.082, 1.067
      - pass (at most 4 ns)
    * - core_step
      - the same six
@@ -77,7 +77,7 @@ The array_step, pd and wake rows come from ``python benches/crossings.py array_s
      - ran; the row judges 30 samples at the locked corners
    * - pd
      - the same six
-     - ipd_ua = 7.421, 7.774, 7.412, 7.411, 7.41, 8.121 (analog share 0.014, 0.367, 0.005, 0.004, 0.002, 0.714)
+     - ipd_ua = 7.421, 7.775, 7.412, 7.411, 7.41, 8.122 (analog share 0.014, 0.368, 0.005, 0.004, 0.002, 0.715)
      - pass (at most 10 uA; the row itself is at ff_hot)
 
 Failures

@@ -3,7 +3,7 @@ Sylca datasheet
 
 Sylca is a 10-bit, 200 MS/s current-steering transmit DAC hard macro on SKY130 at 1.8 V. It steers 4 mA of full-scale current into two on-chip 50 ohm loads, so you get a differential output of 0.4 V peak to peak with a 0.39 mV LSB and no external termination. Fifteen unary MSB cells of 64 LSB carry the coarse code and a 7-bit binary fine section the rest. A background calibration compares each MSB level with a 64-segment resistor string and corrects its static error in the digital domain with a multipath sign-error LMS filter (A. Fenaroli, "Techniques for High Speed and Low Power Digital-to-Analog Converters", doctoral dissertation, Politecnico di Milano, 2014, sections 4.4 and 4.5). You feed it a code on every clock edge, a 62.5 uA reference current and a clock, and it calibrates itself while it converts.
 
-Every figure below names the run that made it. Unless a row says otherwise, it comes from the clean-clone CI run of revision bec8f64, in which ``bash .ci/run`` ran ``signoff run`` on ``signoff/sylca.toml`` and ``signoff/msb_core.toml`` in 23.0 minutes on 8 cores and exited 0 with SIGNOFF OPEN.
+Every figure below names the run that made it. Unless a row says otherwise, it comes from the clean-clone CI run of revision 9094b02, in which ``bash .ci/run`` ran ``signoff run`` on ``signoff/sylca.toml`` and ``signoff/msb_core.toml`` in 41.1 minutes on 8 cores and exited 0 with SIGNOFF OPEN. Every figure of the array's switching (its tone, the charges, the instants, and the calibrated SFDR and agreement that take them) was read with T and F at the routed logic's latest output delay of the table under Timing.
 
 Default conditions
 ------------------
@@ -89,7 +89,7 @@ Pins
 Timing
 ------
 
-D is registered on the rising edge of CLK. The analog output follows D by three clock periods plus the switch drivers' delay: the lines switch 0.40 ns (ff_hot), 0.47 ns (tt) and 0.73 ns (ss_cold) after the CLK edge on average. The logic's outputs T, F, REF_A and COMP_CLK must change no earlier than 1.5 ns after the CLK pin's edge, because the drivers retime T and F on that same edge. The routed logic passes them through latches that open when CLK falls, and SAMPLE leaves a flop of its own, which must settle within 1.5 ns of the edge, because the sample-and-hold tracks from SAMPLE's edge to the next CLK edge and SAMPLE must fall before CLK does. The table gives the routed delays after the CLK edge that the whole-circuit benches use at each corner (flow bench, the latest change at ss_n40C_1v60 and tt_025C_1v80, the earliest at ff_100C_1v95).
+D is registered on the rising edge of CLK. The analog output follows D by three clock periods plus the switch drivers' delay: the lines switch 0.41 ns (ff_hot), 0.48 ns (tt) and 0.74 ns (ss_cold) after the CLK edge on average. The logic's outputs T, F, REF_A and COMP_CLK must change no earlier than 1.5 ns after the CLK pin's edge, because the drivers retime T and F on that same edge, and T and F must settle by the next edge. Within that window a line's switching instant moves by 0.4 ps at most with the arrival of T and F, at ss_cold and ff_hot. The routed logic passes them through latches that open when CLK falls, and SAMPLE leaves a flop of its own, which must settle within 1.5 ns of the edge, because the sample-and-hold tracks from SAMPLE's edge to the next CLK edge and SAMPLE must fall before CLK does. The table gives the routed delays after the CLK edge that the whole-circuit benches, the array's tone and the charge deck use at each corner (flow bench, the latest change at ss_n40C_1v60 and tt_025C_1v80, the earliest at ff_100C_1v95).
 
 .. list-table::
    :header-rows: 1
@@ -165,22 +165,22 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - model
    * - Calibrated SFDR, 17/128 fs, with every line's rise and fall charge
      - at least 60 dB
-     - 65.88 dB (70.44 dB without the charges)
+     - 65.62 dB (70.44 dB without the charges)
      - ss_cold, seed 1
      - model with the charge deck, 20 seeds a corner
    * - Calibrated SFDR, 57/128 fs, with the charges (stretch)
      - at least 55 dB
-     - 64.89 dB
+     - 64.59 dB
      - ss_cold, seed 8
      - model with the charge deck, 20 seeds a corner
    * - Spread (sigma) of the switching instants, lines of 16 LSB or more, worse direction
      - at most 8 ps (own row)
-     - 5.81 ps
+     - 6.193 ps
      - ss_cold, seed 3
      - charge deck, 20 seeds a corner
    * - Mean instant steered to OUTN less steered to OUTP, the same lines
      - at most 5 ps (own row)
-     - 2.135 ps
+     - 3.954 ps
      - ss_cold, seed 19
      - charge deck, 20 seeds a corner
    * - Decisions until every coefficient stays within 0.25 LSB of final
@@ -193,24 +193,29 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - 39278
      - ss_cold
      - model, 200 seeds
+   * - Uncalibrated SFDR of the array, 17/128 fs over 128 samples, nominal devices
+     - at least 60 dB (own row)
+     - 73.248 dB (73.476 at tt, 73.548 at ss_cold)
+     - ff_hot
+     - array_tone bench, extracted
    * - Uncalibrated SFDR, model against extracted array, 17/128 fs over 128 samples
      - at most 3 dB apart
-     - 0.03 to 2.33 dB apart over three seeds a corner (array 65.74 to 73.58 dB), run outside CI because the nine runs take about 105 CPU-minutes (``make agreement`` on revision bec8f64, 678 to 732 CPU-seconds a run)
+     - 0.03 to 2.45 dB apart over three seeds a corner (array 65.10 to 73.51 dB), run outside CI because the nine runs take about 175 CPU-minutes (``make agreement`` on revision 9094b02, 1100 to 1284 CPU-seconds a run with nine side by side)
      -
      - extracted array and model
    * - Ramp INL, 128 points in steps of 8 codes, logic in the loop
      - at most 1.0 LSB
-     - 0.0176 LSB
+     - 0.0165 LSB
      - tt
      - whole circuit, extracted
    * - Largest error of an 8-code ramp step
      - at most 1.0 LSB
-     - 0.0389 LSB
+     - 0.0375 LSB
      - ff_hot
      - whole circuit, extracted
    * - Full-scale step settling to 0.5 LSB
      - at most 4 ns
-     - 1.261 ns
+     - 1.244 ns
      - ss_cold
      - array, extracted
    * - Wake-up to within 1 LSB after PD falls
@@ -220,12 +225,12 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - whole circuit, extracted
    * - Power-down current, logic leakage included
      - at most 10 uA
-     - 8.121 uA (analog 0.714 uA, logic 1.15 x 6.441 uA)
+     - 8.122 uA (analog 0.715 uA, logic 1.15 x 6.441 uA)
      - ff_hot
      - whole circuit and OpenSTA on the synthesised logic
    * - Analog power, 200 MS/s, codes alternating 0 and 1023
      - at most 24 mW
-     - 11.026 mW
+     - 10.954 mW
      - tt
      - whole circuit, extracted
    * - Comparator offset sigma, 30 mismatch samples
@@ -241,7 +246,7 @@ Each row gives the specification's limit, the worst figure over the corners or m
 
 The power-down row adds 1.15 times OpenSTA's leakage of the synthesised logic at ff_100C_1v95. The routed logic of the same CI run (flow bench) leaks 7.283 uA at ff_100C_1v95, 1.131 times the synthesised figure, so the row's allowance of 1.15 times covers the flow's latches, buffers and clock tree.
 
-Calibration corrects static errors only, so the calibrated spectrum keeps the harmonics of the switching's timing. The calibrated SFDR rows therefore come from the model with a rise and a fall charge for every line, measured by the charge deck at the same corner and seed on the array's own mismatch draws, and with each period of the record integrated exactly. The drivers switch every line of 16 LSB or more within 5.81 ps (sigma) of the others and within 2.135 ps between the two directions at the worst seed, so against the charge-free figure of the same seed the charges lower the calibrated SFDR by at most 4.6 dB (65.88 against 70.44 dB at the worst seed) and raise it at some seeds by up to 2.8 dB. The instants carry about 2 ps rms of numerical noise from the placement of the simulator's time points, which the spread figure includes.
+Calibration corrects static errors only, so the calibrated spectrum keeps the harmonics of the switching's timing. The calibrated SFDR rows therefore come from the model with a rise and a fall charge for every line, measured by the charge deck at the same corner and seed on the array's own mismatch draws, and with each period of the record integrated exactly. The drivers switch every line of 16 LSB or more within 6.193 ps (sigma) of the others and within 3.954 ps between the two directions at the worst seed, so against the charge-free figure of the same seed the charges lower the calibrated SFDR by at most 5.28 dB (66.80 against 72.08 dB at ss_cold seed 3) and raise it at some seeds by up to 2.81 dB. The instants carry about 2 ps rms of numerical noise from the placement of the simulator's time points, which the spread figure includes.
 
 The full-scale swing differs between corners because the loads are on-chip poly resistors. The string is the same poly and its current comes from the same bias, so the reference scales with the output and calibration is unaffected.
 
@@ -283,10 +288,10 @@ Power and area
      - Value
      - Source
    * - Analog power at 200 MS/s, tt
-     - 11.026 mW
+     - 10.954 mW
      - power bench, whole circuit
    * - Power-down current, ff_hot
-     - 8.121 uA
+     - 8.122 uA
      - pd bench
    * - Drawn MSB core
      - 470.1 x 71.0 um, 33376 um2
@@ -308,31 +313,36 @@ Calibration logic
      - Run
    * - Logic bench, every output and coefficient against the model at every period
      - 0 mismatches in 98888 periods, 3626 decisions
-     - CI run of bec8f64
+     - CI run of 9094b02
    * - Unknown output bits after reset, RTL and synthesised netlist with the kit's cell models
      - 0
-     - reset test of ``logic/reset_test.py``, CI run of bec8f64
+     - reset test of ``logic/reset_test.py``, CI run of 9094b02
    * - Routing violations, stock OpenROAD flow (sky130hd)
      - 0
-     - flow bench, CI run of bec8f64
+     - flow bench, CI run of 9094b02
    * - Worst slack with a 5% derate, slow and fast Liberty
      - 0.000 ns slow (REF_A at ss_n40C_1v60, which must settle 1.25 ns before the next edge), 0.072 ns fast
-     - flow bench, CI run of bec8f64
+     - flow bench, CI run of 9094b02
    * - Earliest change of T, F, REF_A and COMP_CLK after the CLK edge, fast corner
      - 2.752 ns, against the 1.5 ns the drivers need
-     - flow bench, CI run of bec8f64
+     - flow bench, CI run of 9094b02
+   * - Latest change of T and F after the CLK edge, slow corner
+     - 4.482 ns, against the 5.0 ns the drivers need
+     - flow bench, CI run of 9094b02
    * - Routed leakage at ff_100C_1v95
      - 7.283 uA, 1.131 times the synthesised 6.441 uA
-     - flow bench, CI run of bec8f64
+     - flow bench, CI run of 9094b02
 
 Plots
 -----
 
-Each plot names its run under it. The INL and convergence plots show ss_cold seed 16, the seed with the largest calibrated INL of that run, and the spectra the model_sfdr seed with the lowest calibrated SFDR. The plot of the switching instants puts the charge deck of the earlier drivers (revision 7fa7c47, ss_cold seed 1) beside the present ones. The plots are made by ``doc/plots.py`` from the run's folders.
+Each plot names its run under it. The INL and convergence plots show ss_cold seed 16, the seed with the largest calibrated INL of that run, and the spectra the model_sfdr seed with the lowest calibrated SFDR. The plot of the switching instants puts the charge deck of the previous drivers with T and F at the routed delay (revision 54eceed, ss_cold seed 1) beside the present ones, and the array's spectra at the three corners come from the array_tone bench. The plots are made by ``doc/plots.py`` from the run's folders.
 
 .. image:: inl.png
 
 .. image:: spectrum.png
+
+.. image:: array_tone.png
 
 .. image:: convergence.png
 

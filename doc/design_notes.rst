@@ -298,9 +298,9 @@ Drivers' master latches settling at the routed arrival
 
 The array and charge decks drove T and F at the falling CLK edge, while the routed logic sets them as late as 4.482 ns after the edge before the latching one (ss_cold), and no bench took a spectrum with T and F that late. With both decks at each corner's latest routed delay from ``benches/logic_delays.spice``, the array's uncalibrated 17/128 fs SFDR read 58.011 dB at ss_cold against 73.387 dB at tt, and ``model_sfdr`` at ss_cold over three seeds read sfdr_cal 55.83 to 57.77 dB, a spread of 33.3 to 77.4 ps and 88.1 to 140.4 ps between the directions (``signoff sim`` runs on revision 54eceed). The master's input inverter was 0.84/0.42 um, its transmission gates 0.42 um wide and its keepers 3 um long, which put 2.5 um2 of gate on each of M and MB. At ss_cold QP passed mid-supply 0.98 ns after D, and the driver's CKI rises 1.03 ns after D at that arrival, so the slave opened on a master still moving, and later for a falling line than for a rising one.
 
-The input inverter is now 2/1 um, the transmission gates 1 um (NMOS) and 1.5 um (PMOS), and the keepers 0.42/0.15 um (NMOS) and 0.42/0.6 um (PMOS). QP and QN pass mid-supply at most 0.26 ns after D at ss_cold, and CKI rises 12 ps later than before, under the larger gates. On a deck of the whole array with every line toggling each period, run while sizing and not kept, the mean instant of each direction moved by 0.4 ps at most for T and F arriving anywhere from 2.5 ns after the edge to 0.1 ns after the next one, at ss_cold and ff_hot, and by 24 to 33 ps with them 0.2 ns after it at ff_hot. The logic's constraints allowed T and F to settle up to 0.5 ns after the next edge, which the old drivers never tolerated, and they now ask T and F to settle by that edge. The routed logic meets that with the same delays as before (flow bench). In a run of ``.ci/run`` on a clean clone of this change, the array read 73.311, 73.553 and 73.265 dB at tt, ss_cold and ff_hot, the power-down current stayed at 8.122 uA, and every other row held.
+The input inverter is now 2/1 um, the transmission gates 1 um (NMOS) and 1.5 um (PMOS), and the keepers 0.42/0.15 um (NMOS) and 0.42/0.6 um (PMOS). QP and QN pass mid-supply at most 0.26 ns after D at ss_cold, and CKI rises 12 ps later than before, under the larger gates. On a deck of the whole array with every line toggling each period, run while sizing and not kept, the mean instant of each direction moved by 0.4 ps at most for T and F arriving anywhere from 2.5 ns after the edge to 0.1 ns after the next one, at ss_cold and ff_hot, and by 24 to 33 ps with them 0.2 ns after it at ff_hot. The logic's constraints allowed T and F to settle up to 0.5 ns after the next edge, which the old drivers never tolerated, and they now ask T and F to settle by that edge. The routed logic meets that with the same delays as before (flow bench). In the clean-clone CI run of revision 9094b02 the array read 73.476, 73.548 and 73.248 dB at tt, ss_cold and ff_hot, the power-down current stayed at 8.122 uA, and every other row held.
 
 Cost and step control of the array tone
 ---------------------------------------
 
-The array tone at the routed delay took 22266 accepted time points and 97348 iterations at tt, and 23161 and 107457 at ss_cold, against 19453 and 87689 at tt with T and F at the falling edge (revision 7fa7c47, earlier drivers), because the data edges no longer share the clock's time points. In the same CI run its three corners took 1007 to 1094 CPU-seconds each, on a machine where the top, wake and preset benches ran about 1.85 times slower than in the clean-clone run of revision bec8f64. Looser step control gave wrong figures. On the ss_cold deck, the default trtol read 57.93 dB against 73.80 dB with trtol at 1, and abstol, vntol and chgtol at 1e-10, 1e-5 and 1e-13, as the top bench has them, read 73.63 dB at ss_cold but 66.24 dB at tt against 73.59 dB, and 64.84 dB at ss_cold with a 200 ps step cap. The figure also moves by about 0.3 dB with the order in which the extracted core lists its capacitors, which Magic changes from one extraction to the next (73.59 and 73.80 dB in ``signoff sim`` runs on the work tree, 73.31 and 73.55 dB in the CI run, at tt and ss_cold). These decks were copied from the ``signoff sim`` runs and run by hand, and are not kept. With the step control kept, ``make agreement`` on the same tree met the agreement row at 0.03 to 2.45 dB apart over three seeds a corner (array 65.10 to 73.51 dB), but each run took 1100 to 1284 CPU-seconds with nine side by side on 8 cores, and the runs of a corner timed out at signoff's default 30 minutes when four more decks ran beside them, so the agreement bench now allows 60 minutes a run.
+The array tone at the routed delay took 22266 accepted time points and 97348 iterations at tt, and 23161 and 107457 at ss_cold, against 19453 and 87689 at tt with T and F at the falling edge (revision 7fa7c47, earlier drivers), because the data edges no longer share the clock's time points. In the clean-clone CI run of revision 9094b02 its three corners took 649 to 733 CPU-seconds each. A clean-clone run of the same tree earlier that day, on the same machine, took 1007 to 1094 CPU-seconds a corner for it and 351.1 CPU-minutes in all against 253.2, with every bench slower by a similar factor, so CPU times taken on different days or hours compare only roughly. Looser step control gave wrong figures. On the ss_cold deck, the default trtol read 57.93 dB against 73.80 dB with trtol at 1, and abstol, vntol and chgtol at 1e-10, 1e-5 and 1e-13, as the top bench has them, read 73.63 dB at ss_cold but 66.24 dB at tt against 73.59 dB, and 64.84 dB at ss_cold with a 200 ps step cap. Gear integration read 73.25 dB at ss_cold with 13% more iterations, and reltol at 2e-3 read 73.07 dB with 20% fewer. The figure also moves by about 0.3 dB with the order in which the extracted core lists its capacitors, which Magic changes from one extraction to the next (73.59 and 73.80 dB at tt and ss_cold in ``signoff sim`` runs on the work tree, 73.31 and 73.55 dB, then 73.48 and 73.55 dB, in two clean-clone runs of the same tree). These decks were copied from the ``signoff sim`` runs and run by hand, and are not kept. With the step control kept, ``make agreement`` on the same tree met the agreement row at 0.03 to 2.45 dB apart over three seeds a corner (array 65.10 to 73.51 dB), but each run took 1100 to 1284 CPU-seconds with nine side by side on 8 cores, and the runs of a corner timed out at signoff's default 30 minutes when four more decks ran beside them, so the agreement bench now allows 60 minutes a run.

@@ -24,22 +24,22 @@ Sylca is a 10-bit, 200 MS/s current-steering transmit DAC hard macro for the I/Q
 
 ## Results
 
-The figures below come from the clean-clone run of `bash .ci/run` on revision bec8f64 (2026-12-21, 23.0 minutes on 8 cores, 156.3 CPU-minutes, exit 0 with SIGNOFF OPEN), which runs `signoff run` on `signoff/msb_core.toml` and `signoff/sylca.toml`, unless a row names another run. Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The MSB core is drawn, and every bench that holds it (array_step, wake, pd, power, top, loop, preset) simulates its extracted netlist, capacitance only. The other blocks are schematics with estimated wire loads. The model rows take their parameters from block simulations at the same corner and mismatch seed (`benches/model_blocks.py`), and the calibrated SFDR rows also take each line's current, rise and fall charge and switching instants from the charge deck at that corner and seed (`benches/agreement_charges.py`, run by `benches/model_sfdr.py`). The datasheet, `doc/datasheet.rst`, gives every figure with its conditions and plots.
+The figures below come from the clean-clone run of `bash .ci/run` on revision 9094b02 (2026-12-21, 41.1 minutes on 8 cores, 253.2 CPU-minutes, exit 0 with SIGNOFF OPEN), which runs `signoff run` on `signoff/msb_core.toml` and `signoff/sylca.toml`, unless a row names another run. Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The MSB core is drawn, and every bench that holds it (array_step, wake, pd, power, top, loop, preset) simulates its extracted netlist, capacitance only. The other blocks are schematics with estimated wire loads. The model rows take their parameters from block simulations at the same corner and mismatch seed (`benches/model_blocks.py`), and the calibrated SFDR rows also take each line's current, rise and fall charge and switching instants from the charge deck at that corner and seed (`benches/agreement_charges.py`, run by `benches/model_sfdr.py`). The array's tone, the charge deck and the agreement drive T and F at each corner's latest routed output delay of the logic (4.482 ns after the CLK edge at ss_cold, 3.409 ns at tt, 2.942 ns at ff_hot, from `benches/logic_delays.spice`), as the routed logic sets them. The datasheet, `doc/datasheet.rst`, gives every figure with its conditions and plots.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
 | Calibrated INL at most 1.0 LSB | 95% of 200 seeds | 100% (worst 0.94 LSB) | ss_cold | model |
-| Calibrated SFDR, 17/128 fs, with every line's rise and fall charge | at least 60 dB | 65.88 dB (70.44 dB without the charges) | ss_cold, seed 1 | model with the charge deck, 20 seeds a corner |
-| Calibrated SFDR, 57/128 fs, with the charges (stretch) | at least 55 dB | 64.89 dB | ss_cold, seed 8 | model with the charge deck, 20 seeds a corner |
+| Calibrated SFDR, 17/128 fs, with every line's rise and fall charge | at least 60 dB | 65.62 dB (70.44 dB without the charges) | ss_cold, seed 1 | model with the charge deck, 20 seeds a corner |
+| Calibrated SFDR, 57/128 fs, with the charges (stretch) | at least 55 dB | 64.59 dB | ss_cold, seed 8 | model with the charge deck, 20 seeds a corner |
 | Coefficients within 0.25 LSB of final | at most 65536 decisions | 38559 | ss_cold, seed 64 | model, 200 seeds |
-| Uncalibrated SFDR, model against extracted array | at most 3 dB | met outside CI, 0.03 to 2.33 dB apart over three seeds a corner (array 65.74 to 73.58 dB), and open in CI because the nine runs take about 105 CPU-minutes (`make agreement` on revision bec8f64, 678 to 732 CPU-seconds a run) | | extracted array and model |
-| Ramp INL, whole circuit with the logic in the loop | at most 1.0 LSB | 0.0176 LSB | tt | transistors, extracted core |
-| Ramp DNL of an 8-code step, whole circuit | at most 1.0 LSB | 0.0389 LSB (from 0.0183) | all three | transistors, extracted core |
-| Full-scale step settling to 0.5 LSB, array | at most 4 ns | 1.261 ns (from 0.831) | all three | transistors, extracted core |
+| Uncalibrated SFDR, model against extracted array | at most 3 dB | met outside CI, 0.03 to 2.45 dB apart over three seeds a corner (array 65.10 to 73.51 dB), and open in CI because the nine runs take about 175 CPU-minutes (`make agreement` on revision 9094b02, 1100 to 1284 CPU-seconds a run with nine side by side) | | extracted array and model |
+| Ramp INL, whole circuit with the logic in the loop | at most 1.0 LSB | 0.0165 LSB | tt | transistors, extracted core |
+| Ramp DNL of an 8-code step, whole circuit | at most 1.0 LSB | 0.0375 LSB (from 0.0169) | all three | transistors, extracted core |
+| Full-scale step settling to 0.5 LSB, array | at most 4 ns | 1.244 ns (from 0.835) | all three | transistors, extracted core |
 | Full-scale step settling to 0.5 LSB, core alone | at most 4 ns | 1.14 ns (from 0.903) | all three | extracted core |
 | Wake-up to 1 LSB after PD falls | at most 2 us | 485 ns (from 435) | all three | transistors, extracted core |
-| Power-down current with the logic's leakage | at most 10 uA | 8.121 uA (analog 0.714 uA, logic 1.15 x 6.441 uA) | ff_hot | transistors and OpenSTA |
-| Analog power at 200 MS/s | at most 24 mW | 11.026 mW | tt | transistors, extracted core |
+| Power-down current with the logic's leakage | at most 10 uA | 8.122 uA (analog 0.715 uA, logic 1.15 x 6.441 uA) | ff_hot | transistors and OpenSTA |
+| Analog power at 200 MS/s | at most 24 mW | 10.954 mW | tt | transistors, extracted core |
 | Comparator offset sigma, 30 mismatch samples | at most 2 mV | 1.602 mV (from 1.343) | all three | transistors |
 | Logic against the model, every period | 0 mismatches | 0 | | Icarus |
 | Unknown output bits after reset, RTL and synthesised netlist | 0 | 0 | | Icarus |
@@ -54,12 +54,13 @@ The project's own rows hold these checks, each met in that run:
 | preset_sign | every coefficient preset to -8 and then +8 LSB, D = 64 and then 960 sampled with the opposite code in the other three periods, and every one of the 16 decisions has the right sign | preset, whole circuit with the logic, three corners |
 | sense_errors | eight full-range tap changes (taps 4 and 60) with the DAC 2 LSB above or below the reference, no wrong decision | sense, reference, S/H and comparator, three corners |
 | inl_cal_seeds | calibrated INL at most 1.0 LSB on each of two seeds at ss_cold (0.32 and 0.62 LSB), the short run that the fine section's planted fault aims at | model_seed |
-| timing_spread | spread (sigma) of the switching instants of the lines of 16 LSB or more (T0 to T14, F4 to F6), the worse of the two directions, at most 8 ps: worst 5.81 ps (ss_cold, seed 3) | model_sfdr's charge deck, 20 seeds at three corners |
-| timing_direction | mean instant of a line steered to OUTN less that of one steered to OUTP over the same lines, at most 5 ps: worst 2.135 ps (ss_cold, seed 19) | model_sfdr's charge deck, 20 seeds at three corners |
+| array_sfdr | uncalibrated 17/128 fs SFDR over 128 samples of the array with the extracted core and nominal devices, at least 60 dB: 73.476, 73.548 and 73.248 dB at tt, ss_cold and ff_hot | array_tone, three corners |
+| timing_spread | spread (sigma) of the switching instants of the lines of 16 LSB or more (T0 to T14, F4 to F6), the worse of the two directions, at most 8 ps: worst 6.193 ps (ss_cold, seed 3) | model_sfdr's charge deck, 20 seeds at three corners |
+| timing_direction | mean instant of a line steered to OUTN less that of one steered to OUTP over the same lines, at most 5 ps: worst 3.954 ps (ss_cold, seed 19) | model_sfdr's charge deck, 20 seeds at three corners |
 
 The planted faults are caught in the same run: VREFP and VREFN exchanged between the reference and the S/H (row sense_errors), one cell's OUTP and OUTN straps exchanged in the drawn core (LVS), bit 3 of the fine section built from sixteen units (row inl_cal_seeds, 8.40 and 11.33 LSB) and the update's sign reversed for level 11 (row logic_bench, 98849 periods of 98888 wrong). The core row comes from `signoff run signoff/msb_core.toml`, which also passes DRC in KLayout and Magic and LVS in netgen, and ends in SIGNOFF PASS. The open items are listed in `signoff/pending`, which `make check` prints. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (see `doc/crossings.rst`), and every block passes there.
 
-Note these weak points of this revision. The agreement of the model with the extracted array is not run in CI, because with the matched drivers its nine array transients take about 105 CPU-minutes (`signoff/pending`). The fine unit's spread reads 0.73% at ss_cold against 0.75%, and the replica's 0.169% against 0.2%, close enough that other mismatch draws read 0.227% once (`doc/design_notes.rst`). REF_A settles 3.743 ns after the CLK edge at ss_n40C_1v60 against its 3.75 ns bound, which leaves the slow slack at 0.000 ns. The switching instants carry about 2 ps rms of numerical noise from the placement of the simulator's time points, and the timing rows read it as spread. After a full-range tap change at ss_cold a decision is still shifted by about +1.2 or -0.4 LSB at the DAC output, depending on the direction of the change, and the model carries that shift. The calibrated INL is above the uncalibrated INL on most seeds (datasheet, calibration). The sense bench drives REF_A, SAMPLE and COMP_CLK 1.5 ns after the edge, not at the routed delays, which only the whole-circuit benches use.
+Note these weak points of this revision. The whole CI run is above the project's 180 CPU-minutes (next section), and the agreement of the model with the extracted array is not run in CI, because its nine array transients take about 175 CPU-minutes on the same machine (`signoff/pending`). The array tone's figure moves by about 0.3 dB with the order in which Magic lists the extracted core's capacitors, which changes from one extraction to the next. The fine unit's spread reads 0.73% at ss_cold against 0.75%, and the replica's 0.169% against 0.2%, close enough that other mismatch draws read 0.227% once (`doc/design_notes.rst`). REF_A settles 3.743 ns after the CLK edge at ss_n40C_1v60 against its 3.75 ns bound, which leaves the slow slack at 0.000 ns. The switching instants carry about 2 ps rms of numerical noise from the placement of the simulator's time points, and the timing rows read it as spread. After a full-range tap change at ss_cold a decision is still shifted by about +1.2 or -0.4 LSB at the DAC output, depending on the direction of the change, and the model carries that shift. The calibrated INL is above the uncalibrated INL on most seeds (datasheet, calibration). The sense bench drives REF_A, SAMPLE and COMP_CLK 1.5 ns after the edge, not at the routed delays, which only the whole-circuit benches use.
 
 ## Matching and correction range
 
@@ -99,7 +100,7 @@ The worst corner is ff_hot, where the S/H gain is lowest and the offset largest.
 | IREF | input | 62.5 uA reference current, sunk by the bias diode (about 0.85 V at the pin, also in power-down) |
 | OUTP, OUTN | output | differential output across the on-chip 50 ohm loads, V(OUTP) - V(OUTN) = 0.391 mV x (D - 511.5) |
 
-The analog output follows D by three clock periods plus the drivers' delay. The lines switch 0.40 ns (ff_hot), 0.47 ns (tt) and 0.73 ns (ss_cold) after the CLK edge on average (model_sfdr bench's charge deck). In power-down the bias keeps IREF flowing and holds VBN, the cascode line goes to VSSA, the clocks stop, and the coefficients are kept. The output is back within 1 LSB 435 to 485 ns after PD falls (wake bench, same run). While awake, VBN is driven by its own diode at four times IREF, which is why the wake-up is short. After PD falls, coefficient updates stay blocked for about 512 clocks while the cell currents return. With CAL_EN = 0 after a reset, every coefficient is zero and you measure the uncalibrated DAC.
+The analog output follows D by three clock periods plus the drivers' delay. The lines switch 0.41 ns (ff_hot), 0.48 ns (tt) and 0.74 ns (ss_cold) after the CLK edge on average (model_sfdr bench's charge deck). The logic must set T and F by the next CLK edge, and no earlier than 1.5 ns after the edge before it; within that window a line's switching instant moves by 0.4 ps at most with the arrival of T and F. In power-down the bias keeps IREF flowing and holds VBN, the cascode line goes to VSSA, the clocks stop, and the coefficients are kept. The output is back within 1 LSB 435 to 485 ns after PD falls (wake bench, same run). While awake, VBN is driven by its own diode at four times IREF, which is why the wake-up is short. After PD falls, coefficient updates stay blocked for about 512 clocks while the cell currents return. With CAL_EN = 0 after a reset, every coefficient is zero and you measure the uncalibrated DAC.
 
 ## Blocks
 
@@ -109,7 +110,7 @@ The analog output follows D by three clock periods plus the drivers' delay. The 
 | fine unit | circuits/fine_unit.spice | 2.4/6.5 um source and a short cascode |
 | fine_dac | circuits/fine_dac.spice | 127 separate fine units in 7 binary bits, one switch pair a bit |
 | msb_core | circuits/msb_core.spice, layout/msb_core.tcl | 15 cells of 64 fingers of the fine unit's geometry, in centre-out order; drawn, and simulated from its extracted netlist |
-| switch_driver | circuits/switch_driver.spice | master-slave latch whose two halves are mirror images from the master to DP and DN, a slave fed from equal inverters, three tapered buffers, outputs crossing high at the switch gates (the dissertation's section 5.2.2) |
+| switch_driver | circuits/switch_driver.spice | master-slave latch whose two halves are mirror images from the master to DP and DN, a master whose outputs pass mid-supply within 0.26 ns of D at ss_cold, a slave fed from equal inverters, three tapered buffers, outputs crossing high at the switch gates (the dissertation's section 5.2.2) |
 | clock_tree | circuits/clock_tree.spice | gated root, trunk, two branches and four leaves of six loads each (22 drivers and two dummy loads), with the thermometer lines spread over the leaves and stubs of equal length; the wires carry resistance and capacitance estimated from the drawn row |
 | loads | circuits/loads.spice | two 26 x 27.3 um res_generic_po resistors of 50.7 ohm at tt |
 | ref_dac | circuits/ref_dac.spice | 66 segments of the loads' geometry, two of them above tap 0 so the reference's common mode matches the DAC output's, a 16-unit replica, two PMOS tap trees of 3 um switches |
@@ -138,9 +139,9 @@ Run the tests, which build everything from source (logic, stimuli, the drawn cor
 make check
 ```
 
-`.ci/run` calls `make check` and prints the CPU time of every process it waited for. The last clean-clone run, of revision bec8f64 with an empty HOME on an 8-core machine of this kind, took 156.3 CPU-minutes and 23.0 minutes, within the project's 180 CPU-minutes, and it includes the logic's stock flow. The run before it, of revision 2bf4815 with the longer charge deck, took 180.7 CPU-minutes. In the run of bec8f64 the loop bench took 508 to 578 CPU-seconds a corner, the top bench 371 to 413, the wake bench 302 to 310, the preset bench 158 to 180, the 60 model_sfdr runs 22.1 CPU-minutes together (15 to 31 CPU-seconds each) and the 200 model runs 22.3 (5 to 8 each). The agreement bench is not in it, because its nine runs would add about 100 CPU-minutes.
+`.ci/run` calls `make check` and prints the CPU time of every process it waited for. The last clean-clone run, of revision 9094b02 with an empty HOME on an 8-core machine of this kind, took 253.2 CPU-minutes and 41.1 minutes, and it includes the logic's stock flow. That is above the project's 180 CPU-minutes, and on a 2-core machine as fast it would take about 127 minutes, past CI's 120. The array_tone bench took 649 to 733 CPU-seconds a corner, the loop bench 654 to 684, the top bench 422 to 444, the wake bench 427 to 434, the preset bench 173 to 228, the 60 model_sfdr runs 41.8 CPU-minutes together (32 to 66 CPU-seconds each, 33.0 of them in the charge deck) and the 200 model runs 33.5 (6 to 13 each). The same machine ran the same tree earlier that day in 351.1 CPU-minutes with every bench slower by a similar factor, and the run of revision bec8f64 on another machine took 156.3 CPU-minutes, with the loop bench at 508 to 578 CPU-seconds a corner, so these totals compare only roughly. The agreement bench is not in it, because its nine runs took about 175 CPU-minutes together, run beside each other on the same machine.
 
-While you design, run one bench at one corner, for example `signoff sim signoff/sylca.toml array_step --corner tt`. `make layout` writes the drawn core to `build/gds/msb_core.gds` and its extracted netlist to `build/layout/msb_core.spice`. `make crossings` runs each block's shortest bench at six crossings of the ranges, outside CI, and writes `build/crossings/table.md` (about 60 CPU-minutes). `make agreement` runs the agreement bench, three seeds at each corner, outside CI (about 11 CPU-minutes a run), into `build/agreement/`. Two developer decks stay outside the sign-off configuration, because no row reads them: `benches/sense_chain.sp` (reference, S/H and comparator at grid codes) and `benches/logic_smoke.sp` (the logic in co-simulation). `make -C logic check` runs the logic's own Icarus testbench, which pytest also runs.
+While you design, run one bench at one corner, for example `signoff sim signoff/sylca.toml array_step --corner tt`. `make layout` writes the drawn core to `build/gds/msb_core.gds` and its extracted netlist to `build/layout/msb_core.spice`. `make crossings` runs each block's shortest bench at six crossings of the ranges, outside CI, and writes `build/crossings/table.md` (about 60 CPU-minutes). `make agreement` runs the agreement bench, three seeds at each corner, outside CI (18 to 21 CPU-minutes a run on the machine of the last CI run), into `build/agreement/`. Two developer decks stay outside the sign-off configuration, because no row reads them: `benches/sense_chain.sp` (reference, S/H and comparator at grid codes) and `benches/logic_smoke.sp` (the logic in co-simulation). `make -C logic check` runs the logic's own Icarus testbench, which pytest also runs.
 
 `signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item is listed in `signoff/pending`, with its best figure and reason, and the check passes while that holds. `SIGNOFF FAIL` fails the check.
 
