@@ -77,10 +77,10 @@ VPD pd_source 0 0
 RPD pd_source pd 200
 
 * T and F through 50 ohm with 100 ps edges, crossing mid-supply at the routed
-* logic's latest output delay after each CLK edge, so the drivers latch each
-* state on the next edge with the least setup that the logic gives them. Plain
-* PWL sources drive them, so the transient tolerances are the deck's own,
-* because an XSPICE source makes ngspice force trtol to 1.
+* logic's output delay after each CLK edge, as the whole-circuit benches take
+* it, so the drivers latch each state on the next edge. Plain PWL sources
+* drive them, so the transient tolerances are the deck's own, because an
+* XSPICE source makes ngspice force trtol to 1.
 .include {root}/benches/logic_delays.spice
 {drive}
 

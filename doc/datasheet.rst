@@ -3,7 +3,7 @@ Sylca datasheet
 
 Sylca is a 10-bit, 200 MS/s current-steering transmit DAC hard macro on SKY130 at 1.8 V. It steers 4 mA of full-scale current into two on-chip 50 ohm loads, so you get a differential output of 0.4 V peak to peak with a 0.39 mV LSB and no external termination. Fifteen unary MSB cells of 64 LSB carry the coarse code and a 7-bit binary fine section the rest. A background calibration compares each MSB level with a 64-segment resistor string and corrects its static error in the digital domain with a multipath sign-error LMS filter (A. Fenaroli, "Techniques for High Speed and Low Power Digital-to-Analog Converters", doctoral dissertation, Politecnico di Milano, 2014, sections 4.4 and 4.5). You feed it a code on every clock edge, a 62.5 uA reference current and a clock, and it calibrates itself while it converts.
 
-Every figure below names the run that made it. Unless a row says otherwise, it comes from the clean-clone CI run of revision 9094b02, in which ``bash .ci/run`` ran ``signoff run`` on ``signoff/sylca.toml`` and ``signoff/msb_core.toml`` in 41.1 minutes on 8 cores and exited 0 with SIGNOFF OPEN. Every figure of the array's switching (its tone, the charges, the instants, and the calibrated SFDR and agreement that take them) was read with T and F at the routed logic's latest output delay of the table under Timing.
+Every figure below names the run that made it. Unless a row says otherwise, it comes from the clean-clone CI run of revision 9094b02, in which ``bash .ci/run`` ran ``signoff run`` on ``signoff/sylca.toml`` and ``signoff/msb_core.toml`` in 41.1 minutes on 8 cores and exited 0 with SIGNOFF OPEN. Every figure of the array's switching (its tone, the charges, the instants, and the calibrated SFDR and agreement that take them) was read with T and F at the routed logic's output delay of the table under Timing.
 
 Default conditions
 ------------------
