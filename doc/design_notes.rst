@@ -303,4 +303,4 @@ The input inverter is now 2/1 um, the transmission gates 1 um (NMOS) and 1.5 um 
 Cost and step control of the array tone
 ---------------------------------------
 
-The array tone at the routed delay took 22266 accepted time points and 97348 iterations at tt, and 23161 and 107457 at ss_cold, against 19453 and 87689 at tt with T and F at the falling edge (revision 7fa7c47, earlier drivers), because the data edges no longer share the clock's time points. In the clean-clone CI run of revision 9094b02 its three corners took 649 to 733 CPU-seconds each. A clean-clone run of the same tree earlier that day, on the same machine, took 1007 to 1094 CPU-seconds a corner for it and 351.1 CPU-minutes in all against 253.2, with every bench slower by a similar factor, so CPU times taken on different days or hours compare only roughly. Looser step control gave wrong figures. On the ss_cold deck, the default trtol read 57.93 dB against 73.80 dB with trtol at 1, and abstol, vntol and chgtol at 1e-10, 1e-5 and 1e-13, as the top bench has them, read 73.63 dB at ss_cold but 66.24 dB at tt against 73.59 dB, and 64.84 dB at ss_cold with a 200 ps step cap. Gear integration read 73.25 dB at ss_cold with 13% more iterations, and reltol at 2e-3 read 73.07 dB with 20% fewer. The figure also moves by about 0.3 dB with the order in which the extracted core lists its capacitors, which Magic changes from one extraction to the next (73.59 and 73.80 dB at tt and ss_cold in ``signoff sim`` runs on the work tree, 73.31 and 73.55 dB, then 73.48 and 73.55 dB, in two clean-clone runs of the same tree). These decks were copied from the ``signoff sim`` runs and run by hand, and are not kept. With the step control kept, ``make agreement`` on the same tree met the agreement row at 0.03 to 2.45 dB apart over three seeds a corner (array 65.10 to 73.51 dB), but each run took 1100 to 1284 CPU-seconds with nine side by side on 8 cores, and the runs of a corner timed out at signoff's default 30 minutes when four more decks ran beside them, so the agreement bench now allows 60 minutes a run.
+The array tone at the routed delay took 22266 accepted time points and 97348 iterations at tt, and 23161 and 107457 at ss_cold, against 19453 and 87689 at tt with T and F at the falling edge (revision 7fa7c47, earlier drivers), because the data edges no longer share the clock's time points. In the clean-clone CI run of revision 9094b02 its three corners took 649 to 733 CPU-seconds each. A clean-clone run of the same tree earlier that day, on the same machine, took 1007 to 1094 CPU-seconds a corner for it and 351.1 CPU-minutes in all against 253.2, with every bench slower by a similar factor, so CPU times taken on different days or hours compare only roughly. Looser step control gave wrong figures. On the ss_cold deck, the default trtol read 57.93 dB against 73.80 dB with trtol at 1, and abstol, vntol and chgtol at 1e-10, 1e-5 and 1e-13, as the top bench has them, read 73.63 dB at ss_cold but 66.24 dB at tt against 73.59 dB, and 64.84 dB at ss_cold with a 200 ps step cap. Gear integration read 73.25 dB at ss_cold with 13% more iterations, and reltol at 2e-3 read 73.07 dB with 20% fewer. The figure also moves by about 0.3 dB with the order in which the extracted core lists its capacitors, which Magic changes from one extraction to the next (73.59 and 73.80 dB at tt and ss_cold in ``signoff sim`` runs on the work tree, 73.31 and 73.55 dB, 73.48 and 73.55 dB, and 73.45 and 73.73 dB in three clean-clone runs of the same circuits). These decks were copied from the ``signoff sim`` runs and run by hand, and are not kept. With the step control kept, ``make agreement`` on the same tree met the agreement row at 0.03 to 2.45 dB apart over three seeds a corner (array 65.10 to 73.51 dB), but each run took 1100 to 1284 CPU-seconds with nine side by side on 8 cores, and the runs of a corner timed out at signoff's default 30 minutes when four more decks ran beside them, so the agreement bench now allows 60 minutes a run.

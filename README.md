@@ -24,7 +24,7 @@ Sylca is a 10-bit, 200 MS/s current-steering transmit DAC hard macro for the I/Q
 
 ## Results
 
-The figures below come from the clean-clone run of `bash .ci/run` on revision 9094b02 (2026-12-21, 41.1 minutes on 8 cores, 253.2 CPU-minutes, exit 0 with SIGNOFF OPEN), which runs `signoff run` on `signoff/msb_core.toml` and `signoff/sylca.toml`, unless a row names another run. Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The MSB core is drawn, and every bench that holds it (array_step, wake, pd, power, top, loop, preset) simulates its extracted netlist, capacitance only. The other blocks are schematics with estimated wire loads. The model rows take their parameters from block simulations at the same corner and mismatch seed (`benches/model_blocks.py`), and the calibrated SFDR rows also take each line's current, rise and fall charge and switching instants from the charge deck at that corner and seed (`benches/agreement_charges.py`, run by `benches/model_sfdr.py`). The array's tone, the charge deck and the agreement drive T and F at the logic's routed output delay that the whole-circuit benches use (`benches/logic_delays.spice`): the latest change at ss_cold (4.482 ns after the CLK edge) and tt (3.409 ns), and the earliest at ff_hot (2.942 ns, where the latest is 3.119 ns). The datasheet, `doc/datasheet.rst`, gives every figure with its conditions and plots.
+The figures below come from the clean-clone run of `bash .ci/run` on revision e76658b (2026-12-21, 36.5 minutes on 8 cores, 224.9 CPU-minutes, exit 0 with SIGNOFF OPEN), which runs `signoff run` on `signoff/msb_core.toml` and `signoff/sylca.toml`, unless a row names another run. Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The MSB core is drawn, and every bench that holds it (array_step, wake, pd, power, top, loop, preset) simulates its extracted netlist, capacitance only. The other blocks are schematics with estimated wire loads. The model rows take their parameters from block simulations at the same corner and mismatch seed (`benches/model_blocks.py`), and the calibrated SFDR rows also take each line's current, rise and fall charge and switching instants from the charge deck at that corner and seed (`benches/agreement_charges.py`, run by `benches/model_sfdr.py`). The array's tone, the charge deck and the agreement drive T and F at the logic's routed output delay that the whole-circuit benches use (`benches/logic_delays.spice`): the latest change at ss_cold (4.482 ns after the CLK edge) and tt (3.409 ns), and the earliest at ff_hot (2.942 ns, where the latest is 3.119 ns). The datasheet, `doc/datasheet.rst`, gives every figure with its conditions and plots.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
@@ -54,9 +54,9 @@ The project's own rows hold these checks, each met in that run:
 | preset_sign | every coefficient preset to -8 and then +8 LSB, D = 64 and then 960 sampled with the opposite code in the other three periods, and every one of the 16 decisions has the right sign | preset, whole circuit with the logic, three corners |
 | sense_errors | eight full-range tap changes (taps 4 and 60) with the DAC 2 LSB above or below the reference, no wrong decision | sense, reference, S/H and comparator, three corners |
 | inl_cal_seeds | calibrated INL at most 1.0 LSB on each of two seeds at ss_cold (0.32 and 0.62 LSB), the short run that the fine section's planted fault aims at | model_seed |
-| array_sfdr | uncalibrated 17/128 fs SFDR over 128 samples of the array with the extracted core and nominal devices, at least 60 dB: 73.476, 73.548 and 73.248 dB at tt, ss_cold and ff_hot | array_tone, three corners |
+| array_sfdr | uncalibrated 17/128 fs SFDR over 128 samples of the array with the extracted core and nominal devices, at least 60 dB: 73.446, 73.728 and 73.211 dB at tt, ss_cold and ff_hot | array_tone, three corners |
 | timing_spread | spread (sigma) of the switching instants of the lines of 16 LSB or more (T0 to T14, F4 to F6), the worse of the two directions, at most 8 ps: worst 6.193 ps (ss_cold, seed 3) | model_sfdr's charge deck, 20 seeds at three corners |
-| timing_direction | mean instant of a line steered to OUTN less that of one steered to OUTP over the same lines, at most 5 ps: worst 3.954 ps (ss_cold, seed 19) | model_sfdr's charge deck, 20 seeds at three corners |
+| timing_direction | mean instant of a line steered to OUTN less that of one steered to OUTP over the same lines, at most 5 ps: worst 3.945 ps (ss_cold, seed 19) | model_sfdr's charge deck, 20 seeds at three corners |
 
 The planted faults are caught in the same run: VREFP and VREFN exchanged between the reference and the S/H (row sense_errors), one cell's OUTP and OUTN straps exchanged in the drawn core (LVS), bit 3 of the fine section built from sixteen units (row inl_cal_seeds, 8.40 and 11.33 LSB) and the update's sign reversed for level 11 (row logic_bench, 98849 periods of 98888 wrong). The core row comes from `signoff run signoff/msb_core.toml`, which also passes DRC in KLayout and Magic and LVS in netgen, and ends in SIGNOFF PASS. The open items are listed in `signoff/pending`, which `make check` prints. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (see `doc/crossings.rst`), and every block passes there.
 
@@ -139,7 +139,7 @@ Run the tests, which build everything from source (logic, stimuli, the drawn cor
 make check
 ```
 
-`.ci/run` calls `make check` and prints the CPU time of every process it waited for. The last clean-clone run, of revision 9094b02 with an empty HOME on an 8-core machine of this kind, took 253.2 CPU-minutes and 41.1 minutes, and it includes the logic's stock flow. That is above the project's 180 CPU-minutes, and on a 2-core machine as fast it would take about 127 minutes, past CI's 120. The array_tone bench took 649 to 733 CPU-seconds a corner, the loop bench 654 to 684, the top bench 422 to 444, the wake bench 427 to 434, the preset bench 173 to 228, the 60 model_sfdr runs 41.8 CPU-minutes together (32 to 66 CPU-seconds each, 33.0 of them in the charge deck) and the 200 model runs 33.5 (6 to 13 each). The same machine ran the same tree earlier that day in 351.1 CPU-minutes with every bench slower by a similar factor, and the run of revision bec8f64 on another machine took 156.3 CPU-minutes, with the loop bench at 508 to 578 CPU-seconds a corner, so these totals compare only roughly. The agreement bench is not in it, because its nine runs took about 175 CPU-minutes together, run beside each other on the same machine.
+`.ci/run` calls `make check` and prints the CPU time of every process it waited for. The last clean-clone run, of revision e76658b with an empty HOME on an 8-core machine of this kind, took 224.9 CPU-minutes and 36.5 minutes, and it includes the logic's stock flow. That is above the project's 180 CPU-minutes, and on a 2-core machine as fast it would take about 112 minutes of CI's 120. The array_tone bench took 653 to 725 CPU-seconds a corner, the loop bench 641 to 689, the top bench 412 to 459, the wake bench 328 to 358, the preset bench 178 to 241, the 60 model_sfdr runs 33.5 CPU-minutes together (27 to 49 CPU-seconds each, 26.6 of them in the charge deck) and the 200 model runs 23.2 (6 to 10 each). Two clean-clone runs of the same code on the same machine earlier that day took 253.2 CPU-minutes (revision 9094b02) and 351.1, with every bench slower by a similar factor, and the run of revision bec8f64 on another machine took 156.3 CPU-minutes, with the loop bench at 508 to 578 CPU-seconds a corner, so these totals compare only roughly. The agreement bench is not in it, because its nine runs took about 175 CPU-minutes together, run beside each other on the same machine.
 
 While you design, run one bench at one corner, for example `signoff sim signoff/sylca.toml array_step --corner tt`. `make layout` writes the drawn core to `build/gds/msb_core.gds` and its extracted netlist to `build/layout/msb_core.spice`. `make crossings` runs each block's shortest bench at six crossings of the ranges, outside CI, and writes `build/crossings/table.md` (about 60 CPU-minutes). `make agreement` runs the agreement bench, three seeds at each corner, outside CI (18 to 21 CPU-minutes a run on the machine of the last CI run), into `build/agreement/`. Two developer decks stay outside the sign-off configuration, because no row reads them: `benches/sense_chain.sp` (reference, S/H and comparator at grid codes) and `benches/logic_smoke.sp` (the logic in co-simulation). `make -C logic check` runs the logic's own Icarus testbench, which pytest also runs.
 
