@@ -18,8 +18,8 @@ XB2N CKI CKB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3
 * Latch D and its complement side by side, so M and MB are equally driven and loaded when the
 * slave opens. A single-ended master with MB from an inverter put 2.1 ps between the directions.
 * The master must settle well before the slave opens, because the routed logic sets T and F
-* only about 0.5 ns before the CLK pin's edge at ss_cold. There QP and QN pass mid-supply at
-* most 0.26 ns after D does, and CKI rises 1.04 ns after D.
+* only about 0.5 ns before the CLK pin's edge at ss_cold. There, in T7's driver, QP and QN pass
+* mid-supply at most 0.26 ns after D does, and CKI rises 1.04 ns after D.
 XDIP DB D VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; drives the MB pass gate
 XDIN DB D VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; drives the MB pass gate
 XMTN D CKB M VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; pulls the falling side past the keeper

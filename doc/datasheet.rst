@@ -89,7 +89,7 @@ Pins
 Timing
 ------
 
-D is registered on the rising edge of CLK. The analog output follows D by three clock periods plus the switch drivers' delay: the lines switch 0.41 ns (ff_hot), 0.48 ns (tt) and 0.74 ns (ss_cold) after the CLK edge on average. The logic's outputs T, F, REF_A and COMP_CLK must change no earlier than 1.5 ns after the CLK pin's edge, because the drivers retime T and F on that same edge, and T and F must settle by the next edge. Within that window a line's switching instant moves by 0.4 ps at most with the arrival of T and F, at ss_cold and ff_hot. The routed logic passes them through latches that open when CLK falls, and SAMPLE leaves a flop of its own, which must settle within 1.5 ns of the edge, because the sample-and-hold tracks from SAMPLE's edge to the next CLK edge and SAMPLE must fall before CLK does. The table gives the routed delays after the CLK edge that the whole-circuit benches, the array's tone and the charge deck use at each corner (flow bench, the latest change at ss_n40C_1v60 and tt_025C_1v80, the earliest at ff_100C_1v95).
+D is registered on the rising edge of CLK. The analog output follows D by three clock periods plus the switch drivers' delay: the lines switch 0.41 ns (ff_hot), 0.48 ns (tt) and 0.74 ns (ss_cold) after the CLK edge on average. The logic's outputs T, F, REF_A and COMP_CLK must change no earlier than 1.5 ns after the CLK pin's edge, because the drivers retime T and F on that same edge, and T and F must settle by the next edge. In a deck of the array with every line toggling, the mean switching instant of each direction moved by 0.6 ps at most over arrivals of T and F from 2.5 ns after the edge to 0.1 ns after the next one, at ss_cold and ff_hot. The routed logic passes them through latches that open when CLK falls, and SAMPLE leaves a flop of its own, which must settle within 1.5 ns of the edge, because the sample-and-hold tracks from SAMPLE's edge to the next CLK edge and SAMPLE must fall before CLK does. The table gives the routed delays after the CLK edge that the whole-circuit benches, the array's tone and the charge deck use at each corner (flow bench, the latest change at ss_n40C_1v60 and tt_025C_1v80, the earliest at ff_100C_1v95).
 
 .. list-table::
    :header-rows: 1

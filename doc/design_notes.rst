@@ -298,7 +298,7 @@ Drivers' master latches settling at the routed arrival
 
 The array and charge decks drove T and F at the falling CLK edge, while the routed logic sets them as late as 4.482 ns after the edge before the latching one (ss_cold), and no bench took a spectrum with T and F that late. With both decks at each corner's routed delay from ``benches/logic_delays.spice`` (the latest change at ss_cold and tt, the earliest at ff_hot), the array's uncalibrated 17/128 fs SFDR read 58.011 dB at ss_cold against 73.387 dB at tt, and ``model_sfdr`` at ss_cold over three seeds read sfdr_cal 55.83 to 57.77 dB, a spread of 33.3 to 77.4 ps and 88.1 to 140.4 ps between the directions (``signoff sim`` runs on revision 54eceed). The master's input inverter was 0.84/0.42 um, its transmission gates 0.42 um wide and its keepers 3 um long, which put 2.5 um2 of gate on each of M and MB. At ss_cold QP passed mid-supply 0.98 ns after D, and the driver's CKI rises 1.03 ns after D at that arrival, so the slave opened on a master still moving, and later for a falling line than for a rising one.
 
-The input inverter is now 2/1 um, the transmission gates 1 um (NMOS) and 1.5 um (PMOS), and the keepers 0.42/0.15 um (NMOS) and 0.42/0.6 um (PMOS). QP and QN pass mid-supply at most 0.26 ns after D at ss_cold, and CKI rises 12 ps later than before, under the larger gates. On a deck of the whole array with every line toggling each period, run while sizing and not kept, the mean instant of each direction moved by 0.4 ps at most for T and F arriving anywhere from 2.5 ns after the edge to 0.1 ns after the next one, at ss_cold and ff_hot, and by 24 to 33 ps with them 0.2 ns after it at ff_hot. The logic's constraints allowed T and F to settle up to 0.5 ns after the next edge, which the old drivers never tolerated, and they now ask T and F to settle by that edge. The routed logic meets that with the same delays as before (flow bench). In the clean-clone CI run of revision 9094b02 the array read 73.476, 73.548 and 73.248 dB at tt, ss_cold and ff_hot, the power-down current stayed at 8.122 uA, and every other row held.
+The input inverter is now 2/1 um, the transmission gates 1 um (NMOS) and 1.5 um (PMOS), and the keepers 0.42/0.15 um (NMOS) and 0.42/0.6 um (PMOS). In T7's driver QP and QN pass mid-supply at most 0.26 ns after D at ss_cold, and CKI rises 12 ps later than before, under the larger gates. On a deck of the whole array with every line toggling each period, run while sizing and not kept, the mean instant of each direction moved by 0.6 ps at most over the arrivals tried, from 2.5 ns after the edge to 0.1 ns after the next one (six at ss_cold, six at ff_hot), and by 24 to 33 ps with them 0.2 ns after it at ff_hot. The logic's constraints allowed T and F to settle up to 0.5 ns after the next edge, which the old drivers never tolerated, and they now ask T and F to settle by that edge. The routed logic meets that with the same delays as before (flow bench). In the clean-clone CI run of revision 9094b02 the array read 73.476, 73.548 and 73.248 dB at tt, ss_cold and ff_hot, the power-down current stayed at 8.122 uA, and every other row held.
 
 Cost and step control of the array tone
 ---------------------------------------

@@ -22,7 +22,7 @@ set_input_delay -clock CLK -min 0.5 [get_ports {D[*] CAL_EN RST_N PD}]
 set_output_delay -clock CLK -min -1.5 [all_outputs]
 
 # The switch drivers retime T and F on the next rising edge. Their switching
-# instants moved by 0.4 ps at most with T and F arriving up to 0.1 ns after
+# instants moved by 0.6 ps at most with T and F arriving up to 0.1 ns after
 # the CLK pin's edge, and by 24 to 33 ps with them 0.2 ns after it at
 # ff_hot, so T and F settle by that edge.
 set_output_delay -clock CLK -max 0.0 [get_ports {T[*] F[*]}]

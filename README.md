@@ -100,7 +100,7 @@ The worst corner is ff_hot, where the S/H gain is lowest and the offset largest.
 | IREF | input | 62.5 uA reference current, sunk by the bias diode (about 0.85 V at the pin, also in power-down) |
 | OUTP, OUTN | output | differential output across the on-chip 50 ohm loads, V(OUTP) - V(OUTN) = 0.391 mV x (D - 511.5) |
 
-The analog output follows D by three clock periods plus the drivers' delay. The lines switch 0.41 ns (ff_hot), 0.48 ns (tt) and 0.74 ns (ss_cold) after the CLK edge on average (model_sfdr bench's charge deck). The logic must set T and F by the next CLK edge, and no earlier than 1.5 ns after the edge before it; within that window a line's switching instant moves by 0.4 ps at most with the arrival of T and F. In power-down the bias keeps IREF flowing and holds VBN, the cascode line goes to VSSA, the clocks stop, and the coefficients are kept. The output is back within 1 LSB 435 to 485 ns after PD falls (wake bench, same run). While awake, VBN is driven by its own diode at four times IREF, which is why the wake-up is short. After PD falls, coefficient updates stay blocked for about 512 clocks while the cell currents return. With CAL_EN = 0 after a reset, every coefficient is zero and you measure the uncalibrated DAC.
+The analog output follows D by three clock periods plus the drivers' delay. The lines switch 0.41 ns (ff_hot), 0.48 ns (tt) and 0.74 ns (ss_cold) after the CLK edge on average (model_sfdr bench's charge deck). The logic must set T and F by the next CLK edge, and no earlier than 1.5 ns after the edge before it; over arrivals from 2.5 ns after the edge to 0.1 ns after the next one, the mean switching instant of each direction moved by 0.6 ps at most (ss_cold and ff_hot, a sizing deck not kept in the project). In power-down the bias keeps IREF flowing and holds VBN, the cascode line goes to VSSA, the clocks stop, and the coefficients are kept. The output is back within 1 LSB 435 to 485 ns after PD falls (wake bench, same run). While awake, VBN is driven by its own diode at four times IREF, which is why the wake-up is short. After PD falls, coefficient updates stay blocked for about 512 clocks while the cell currents return. With CAL_EN = 0 after a reset, every coefficient is zero and you measure the uncalibrated DAC.
 
 ## Blocks
 
@@ -110,7 +110,7 @@ The analog output follows D by three clock periods plus the drivers' delay. The 
 | fine unit | circuits/fine_unit.spice | 2.4/6.5 um source and a short cascode |
 | fine_dac | circuits/fine_dac.spice | 127 separate fine units in 7 binary bits, one switch pair a bit |
 | msb_core | circuits/msb_core.spice, layout/msb_core.tcl | 15 cells of 64 fingers of the fine unit's geometry, in centre-out order; drawn, and simulated from its extracted netlist |
-| switch_driver | circuits/switch_driver.spice | master-slave latch whose two halves are mirror images from the master to DP and DN, a master whose outputs pass mid-supply within 0.26 ns of D at ss_cold, a slave fed from equal inverters, three tapered buffers, outputs crossing high at the switch gates (the dissertation's section 5.2.2) |
+| switch_driver | circuits/switch_driver.spice | master-slave latch whose two halves are mirror images from the master to DP and DN, a master whose outputs pass mid-supply within 0.26 ns of D at ss_cold (T7's driver), a slave fed from equal inverters, three tapered buffers, outputs crossing high at the switch gates (the dissertation's section 5.2.2) |
 | clock_tree | circuits/clock_tree.spice | gated root, trunk, two branches and four leaves of six loads each (22 drivers and two dummy loads), with the thermometer lines spread over the leaves and stubs of equal length; the wires carry resistance and capacitance estimated from the drawn row |
 | loads | circuits/loads.spice | two 26 x 27.3 um res_generic_po resistors of 50.7 ohm at tt |
 | ref_dac | circuits/ref_dac.spice | 66 segments of the loads' geometry, two of them above tap 0 so the reference's common mode matches the DAC output's, a 16-unit replica, two PMOS tap trees of 3 um switches |
