@@ -24,7 +24,7 @@ $(VENV)/installed: requirements.txt
 logic:
 	$(MAKE) -C logic all synth
 
-stimulus: $(BUILD)/benches/top_stimulus.txt $(BUILD)/benches/loop_stimulus.txt $(BUILD)/benches/preset_stimulus.txt
+stimulus: $(BUILD)/benches/top_stimulus.txt $(BUILD)/benches/loop_stimulus.txt $(BUILD)/benches/preset_stimulus.txt $(BUILD)/benches/tone_stimulus.txt
 
 $(BUILD)/benches/%_stimulus.txt: benches/top_stimulus.py $(VENV)/installed
 	@mkdir -p $(dir $@)

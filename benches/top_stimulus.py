@@ -1,6 +1,10 @@
 """Whole-circuit bench stimuli"""
 
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import spectrum  # noqa: E402
 
 PERIOD_NS = 5.0
 # The clock's first rising edge is at 2.5 ns, so its falling edges lie on
@@ -17,6 +21,13 @@ RAMP_STEP = 8
 SETTLE_CYCLES = 4
 STEP_LOW_CYCLES = 4
 STEP_HIGH_CYCLES = 8
+TONE_CYCLES = 17
+TONE_SAMPLES = 128
+# The record follows two whole frames of the sample-and-hold on the tone's own
+# last codes, so every line, the hold's reference and its capacitors carry the
+# tone's history when the record starts
+TONE_RUN_IN = 8
+TONE_TAIL = 5
 
 
 def loop_schedule():
@@ -58,7 +69,18 @@ def ramp_schedule():
     return cycles
 
 
-SCHEDULES = {"loop": loop_schedule, "preset": preset_schedule, "top": ramp_schedule}
+def tone_schedule():
+    """(code, rst_n, cal_en, preset, preset_sign) for each period of the tone bench."""
+    # Reset, the run-in, the record, and the periods that carry its last code out
+    codes = spectrum.tone_codes(TONE_CYCLES, TONE_SAMPLES)
+    cycles = [(int(codes[-TONE_RUN_IN]), 0, 0, 0, 0)] * RESET_CYCLES
+    cycles += [(int(code), 1, 0, 0, 0) for code in codes[-TONE_RUN_IN:]]
+    cycles += [(int(code), 1, 0, 0, 0) for code in codes]
+    cycles += [(int(code), 1, 0, 0, 0) for code in codes[:TONE_TAIL]]
+    return cycles
+
+
+SCHEDULES = {"loop": loop_schedule, "preset": preset_schedule, "top": ramp_schedule, "tone": tone_schedule}
 
 
 def main(name, path):

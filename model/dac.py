@@ -16,6 +16,11 @@ LINES = MSB_CELLS + FINE_BITS
 FINE_IDLE = 32
 OVERSAMPLING = 16
 PERIOD_S = 5e-9
+# Sample-and-hold capacitor a side, cap_mim_m3_1 of 10 x 10 um at 2 fF/um2
+HOLD_CAPACITANCE_F = 200e-15
+# Clock of the first period of a record; periods whose clock is 1 mod 4 are
+# sampled, as the logic samples the code registered on edge 4 s + 1
+SAMPLE_PHASE = 1
 
 
 @dataclass
@@ -184,7 +189,42 @@ def dynamic_charge(parameters, levels, fine_codes):
     return 0.5 * lsb_charge * (np.maximum(differences, 0) @ rise_gain + np.minimum(differences, 0) @ fall_gain)
 
 
-def side_transients(parameters, levels, fine_codes):
+def sampled_periods(periods, start_clock):
+    """True for each period that the sample-and-hold tracks."""
+    return (start_clock + np.arange(periods)) % 4 == SAMPLE_PHASE
+
+
+def hold_kicks(parameters, settled_p, settled_n, sampled, addresses):
+    """Drop that each side takes when the sample-and-hold starts a track.
+
+    A track connects a bottom plate, at V0, to its output while the top plate
+    is held at VDDA, so the output gives up C (V - V0) and its drop rises by
+    that charge over its capacitance. The hold tracks in the sampled periods
+    only, and its bottom plates start from the last reference, in series with
+    the top plates that still carry the comparison: V0 differs from the common
+    mode by (1 - g) V_ref + g V_s of the sample before, shared between the
+    sides, where g is the hold's gain and V_ref is the reference tap on the
+    previous sample's grid code (its reference address).
+    """
+    periods = len(settled_p)
+    outputs = settled_n - settled_p
+    common = 0.5 * (settled_p + settled_n)
+    references = reference_output(parameters, np.asarray(addresses))
+    zero_p = common.copy()
+    zero_n = common.copy()
+    last = None
+    for k in np.nonzero(sampled)[0]:
+        if last is not None:
+            start = (1 - parameters.sh_gain) * references[last] + parameters.sh_gain * outputs[last]
+            zero_p[k] = common[k] - 0.5 * start
+            zero_n[k] = common[k] + 0.5 * start
+        last = k
+    kick_p = np.where(sampled, HOLD_CAPACITANCE_F * (zero_p - settled_p), 0.0)
+    kick_n = np.where(sampled, HOLD_CAPACITANCE_F * (zero_n - settled_n), 0.0)
+    return kick_p, kick_n
+
+
+def side_transients(parameters, levels, fine_codes, hold=None):
     """Settled drop, drop at each period start and settling rate of each side, eqs. 3.8 to 3.12.
 
     Each side is a first-order network whose conductance and capacitance
@@ -192,7 +232,9 @@ def side_transients(parameters, levels, fine_codes):
     its switched capacitance Delta C to the new side, which injects the
     charge Delta C times the voltage between the sides (eqs. 3.8 and 3.9).
     The dynamic charge of the transitions (eq. 3.6) goes half to each side.
-    Drops are taken from VDDA.
+    Given hold, the sampled periods and each period's reference address, the
+    sample-and-hold's tracks take their charge (hold_kicks) at the start of
+    the period. Drops are taken from VDDA.
     """
     current_p, current_n = static_currents(parameters, levels, fine_codes)
     conductance_p = output_conductance(parameters, parameters.load_p_ohm, current_p)
@@ -212,6 +254,12 @@ def side_transients(parameters, levels, fine_codes):
         charge = np.zeros(len(current_p))
     kick_p = 0.5 * charge / capacitance_p
     kick_n = 0.5 * charge / capacitance_n
+    if hold is not None:
+        sampled, addresses = hold
+        hold_p, hold_n = hold_kicks(parameters, settled_p, settled_n, np.asarray(sampled, dtype=bool), addresses)
+        # The loop below lowers drop_p by kick_p and raises drop_n by kick_n
+        kick_p = kick_p - hold_p / capacitance_p
+        kick_n = kick_n + hold_n / capacitance_n
 
     # Step each period from the drops at its start
     periods = len(current_p)
@@ -247,15 +295,16 @@ def output_waveform(parameters, levels, fine_codes, oversampling=OVERSAMPLING):
     return waves[1] - waves[0]
 
 
-def period_mean_output(parameters, levels, fine_codes):
+def period_mean_output(parameters, levels, fine_codes, hold=None):
     """Differential output averaged over each period in closed form.
 
     The grid of output_waveform samples each step at its end, so it counts
     little of a charge that settles within one step. Here each side's
-    exponential is integrated exactly.
+    exponential is integrated exactly. Given hold (side_transients), the
+    sampled periods carry the sample-and-hold's tracks.
     """
     means = []
-    for settled, start, rate in side_transients(parameters, levels, fine_codes):
+    for settled, start, rate in side_transients(parameters, levels, fine_codes, hold):
         share = -np.expm1(-PERIOD_S * rate) / (PERIOD_S * rate)
         means.append(settled + (start - settled) * share)
     return means[1] - means[0]

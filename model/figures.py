@@ -129,6 +129,7 @@ def calibrated_record(parameters, coefficients_lsb, codes, start_clock=1, run_in
 
     The record is taken as one period of a coherent tone, so its last codes
     run in ahead of it and its first period switches from its true predecessor.
+    The sample-and-hold tracks one period in four throughout.
     """
     codes = np.asarray(codes)
     codes = np.concatenate([codes[codes.size - run_in:], codes])
@@ -136,7 +137,8 @@ def calibrated_record(parameters, coefficients_lsb, codes, start_clock=1, run_in
     clocks = start_clock + np.arange(codes.size)
     corrections = calibration.correction(raw[codes >> 6], calibration.dither(clocks))
     levels, fine_codes = dac.split_code(codes, corrections)
-    return dac.period_mean_output(parameters, levels, fine_codes)[run_in:]
+    hold = (dac.sampled_periods(codes.size, start_clock), codes >> 4)
+    return dac.period_mean_output(parameters, levels, fine_codes, hold)[run_in:]
 
 
 def calibrated_sfdr(parameters, coefficients_lsb, tone):

@@ -98,11 +98,22 @@ def test_inl_rejects_garbled_transfer():
 
 
 def test_ideal_spectrum_is_that_of_the_codes():
-    print("checking the ideal DAC's SFDR against the codes' own")
+    print("checking the ideal DAC's SFDR, without the sample-and-hold, against the codes' own")
     codes = spectrum.tone_codes(17 * 32, figures.RECORD)
-    record = figures.calibrated_record(ideal(), np.zeros(16), codes)
+    levels, fine_codes = dac.split_code(codes, np.zeros(codes.size, dtype=int))
+    record = dac.period_mean_output(ideal(), levels, fine_codes)
     assert spectrum.sfdr_db(record, 17 * 32) == pytest.approx(spectrum.sfdr_db(codes.astype(float), 17 * 32),
                                                                abs=0.01)
+
+
+def test_hold_tracks_fold_the_tone():
+    print("checking that tracks from the last reference fold the tone about fs/4")
+    codes = spectrum.tone_codes(17, 128)
+    record = figures.calibrated_record(ideal(c_load_f=1.3e-12), np.zeros(16), codes)
+    magnitude = np.abs(np.fft.rfft(record))
+    magnitude[[0, 17]] = 0
+    assert np.argmax(magnitude) in (32 - 17, 32 + 17, 64 - 17)
+    assert spectrum.sfdr_db(record, 17) < 65
 
 
 def test_switched_capacitance_gives_third_order():

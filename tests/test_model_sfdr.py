@@ -114,8 +114,9 @@ def test_calibrated_record_runs_in_from_its_end():
     charged = ideal(**fall_charge(line, 100e-15))
     record = figures.calibrated_record(charged, np.zeros(16), codes)
     clean = figures.calibrated_record(ideal(), np.zeros(16), codes)
-    rolled = figures.calibrated_record(charged, np.zeros(16), np.roll(codes, 5))
-    assert np.allclose(np.roll(record - clean, 5), rolled - np.roll(clean, 5), atol=1e-12)
+    # Roll by whole frames of the sample-and-hold, so the same codes are sampled
+    rolled = figures.calibrated_record(charged, np.zeros(16), np.roll(codes, 8))
+    assert np.allclose(np.roll(record - clean, 8), rolled - np.roll(clean, 8), atol=1e-12)
 
 
 def instants(rise_ps, fall_ps):
