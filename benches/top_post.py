@@ -63,6 +63,13 @@ def main():
     low, high = measure.sample_levels(time, out, edges[[launch, launch + 3]], LEVEL_WINDOW)
     print(f"top_step_mv = {(high - low) * 1e3:.3f}")
 
+    # Settle to half an LSB within the step's own period, which holds a track
+    # of the sample-and-hold or of its dummies like every period
+    first = np.searchsorted(time, edges[launch]) - 1
+    inside = (np.arange(time.size) >= first) & (time <= edges[launch + 1])
+    settle = measure.settling_time(time[inside], out[inside], edges[launch], 0.5 * LSB_DIFF)
+    print(f"top_step_settle_ns = {settle * 1e9:.3f}")
+
 
 if __name__ == "__main__":
     main()

@@ -304,3 +304,26 @@ Cost and step control of the array tone
 ---------------------------------------
 
 The array tone at the routed delay took 22266 accepted time points and 97348 iterations at tt, and 23161 and 107457 at ss_cold, against 19453 and 87689 at tt with T and F at the falling edge (revision 7fa7c47, earlier drivers), because the data edges no longer share the clock's time points. In the clean-clone CI run of revision 9094b02 its three corners took 649 to 733 CPU-seconds each. A clean-clone run of the same tree earlier that day, on the same machine, took 1007 to 1094 CPU-seconds a corner for it and 351.1 CPU-minutes in all against 253.2, with every bench slower by a similar factor, so CPU times taken on different days or hours compare only roughly. Looser step control gave wrong figures. On the ss_cold deck, the default trtol read 57.93 dB against 73.80 dB with trtol at 1, and abstol, vntol and chgtol at 1e-10, 1e-5 and 1e-13, as the top bench has them, read 73.63 dB at ss_cold but 66.24 dB at tt against 73.59 dB, and 64.84 dB at ss_cold with a 200 ps step cap. Gear integration read 73.25 dB at ss_cold with 13% more iterations, and reltol at 2e-3 read 73.07 dB with 20% fewer. The figure also moves by about 0.3 dB with the order in which the extracted core lists its capacitors, which Magic changes from one extraction to the next (73.59 and 73.80 dB at tt and ss_cold in ``signoff sim`` runs on the work tree, 73.31 and 73.55 dB, 73.48 and 73.55 dB, and 73.45 and 73.73 dB in three clean-clone runs of the same circuits). These decks were copied from the ``signoff sim`` runs and run by hand, and are not kept. With the step control kept, ``make agreement`` on the same tree met the agreement row at 0.03 to 2.45 dB apart over three seeds a corner (array 65.10 to 73.51 dB), but each run took 1100 to 1284 CPU-seconds with nine side by side on 8 cores, and the runs of a corner timed out at signoff's default 30 minutes when four more decks ran beside them, so the agreement bench now allows 60 minutes a run.
+
+The sample-and-hold's tracks folded the tone about fs/4
+-------------------------------------------------------
+
+No bench took the spectrum of the whole circuit, whose output the sample-and-hold samples. The tone bench (``benches/tone.sp``) runs the whole circuit with the logic in co-simulation at its routed delays, CAL_EN low and the coefficients zero, and on revision 9d995ec it read 58.703, 57.001 and 60.456 dB of 17/128 fs SFDR at tt, ss_cold and ff_hot, worst at bin 47 (fs/2 - f), where the array alone reads 73.2 to 73.7 dB (``signoff sim`` of the tone bench, one corner each). Each track connected bottom plates that still sat at the last reference, in series with top plates that carried the last comparison, to OUTP and OUTN while the top plates were held at VDDA, so each output gave up C (V - V0) with V0 following the last reference and the last sample, one period in four. With that charge taken at the start of every sampled period, the model read 57.91 to 58.13 dB of calibrated SFDR at ss_cold over seeds 1 to 3, against 65.62 to 72.88 dB without it (parameters and coefficients of ``model_sfdr`` runs on revision 9094b02's circuits).
+
+Calibration cannot remove a charge that follows the signal, so the hold now takes the same share of the output in every period. Its bottom plates are shorted to their common mode, within half an LSB of the output's, from the third period after the hold until SAMPLE rises, with the top plates at VDDA, so every track starts from the same V0. A dummy pair of the same geometry, top plates at VDDA, tracks in each of the other three periods and shorts between its tracks. Each output then gives up C (V - V_cm) every period, a gain of about 0.998, and the model takes that charge in every period (``dac.hold_kicks``).
+
+The first attempts, run on the sense bench and on a deck of the S/H alone, not kept, failed in these ways:
+
+- Tracking only in the low half of the sampling period, after a short in its high half, left 54 uV of the step from V0 at the hold instant at tt (track time constant about 0.29 ns with the top-plate switch in series), and one sense decision had its input 33 uV on the wrong side.
+- A short of fixed length after SAMPLE, with each phase locked out by the others' gate lines, raced: the DAC phase started before the short's switch had turned on, and the two phases then oscillated.
+- The first version with dummies, tracking in the low half of every other period, read 73.495 dB at tt in the tone bench (1573 CPU-seconds), and its phase gates with standard PMOS raised the power-down current at ff_hot to 9.577 uA. The gates off the closing paths now take high-threshold PMOS, and the pd bench reads 7.96 uA.
+- With the dummies starting about 1.3 ns after the edge at tt and the hold's track starting about 0.66 ns after SAMPLE, the top bench at ss_cold read 0.2838 LSB of ramp INL and 0.2095 LSB of DNL, against 0.0323 and 0.0232 LSB on revision 9d995ec's circuits, because the tracks of the sampled periods were still returning in the last 1.5 ns of the period, where the bench reads each level, and those of the other periods were not.
+- Ending the hold's short at the edge before SAMPLE and tracking three gates after SAMPLE brought the ramp INL at ss_cold back to 0.0529 LSB, but the sense bench at ss_cold then read two wrong decisions on inputs 394 uV on the right side, with the preamplifier's output still of the other sign at the strobe. Moving the dummies' track start did not change that, so the hold keeps its short until SAMPLE rises.
+
+- Starting the dummies' tracks later, about 1.5 ns after the edge at tt, to follow the hold's at ss_cold, read 0.1449 LSB of ramp INL at ss_cold against 0.1361 LSB, so they start about 1 ns after the edge.
+
+The reference first stayed on the hold's bottom plates only until the start of the third period after the hold, about 0.7 ns after the strobe at ss_cold, because the strobe was taken to come in the first period after the hold, while COMP_CLK comes in the second. It now stays until the middle of the third period.
+
+The DAC and dummy switches also opened 0.46 ns after the edge at tt, under a small NAND driving the 24 um top-plate switches and a NOR4 before the gate driver. The top-plate gate is now a strong AND-OR-invert and the switch drivers are 4 um, and both pairs open 0.31 to 0.32 ns after the edge at tt, before the drivers move the outputs.
+
+With the final circuit the sense bench reads no wrong decision, with the smallest input at the strobe 287, 293 and 216 uV at tt, ss_cold and ff_hot (239, 190 and 236 uV before), and the decision after a full-range tap change at ss_cold is shifted by +0.78 LSB after a change from tap 60 to 4 and -0.61 LSB after 4 to 60, which the model carries. The tone bench keeps trtol at 1: with xtrtol at 7 the first version with dummies read 66.805 dB at tt, with a floor of spurs near -67 dBc over many bins, in 796 CPU-seconds.

@@ -200,3 +200,7 @@ The redesign of the drivers and the clock tree for matched timing, and the move 
      - Fatal
      - Faster master latches, T and F settled by the edge.
      - Row ``array_sfdr`` at the routed delay.
+   * - Tracks took C (V - V0) from the outputs once in four periods, V0 following the last reference: 57.0 dB at ss_cold.
+     - Fatal
+     - Bottom plates shorted before each track; dummies track the other periods.
+     - Row ``tone_sfdr``; model tracks in ``sfdr_cal``.

@@ -18,9 +18,6 @@ OVERSAMPLING = 16
 PERIOD_S = 5e-9
 # Sample-and-hold capacitor a side, cap_mim_m3_1 of 10 x 10 um at 2 fF/um2
 HOLD_CAPACITANCE_F = 200e-15
-# Clock of the first period of a record; periods whose clock is 1 mod 4 are
-# sampled, as the logic samples the code registered on edge 4 s + 1
-SAMPLE_PHASE = 1
 
 
 @dataclass
@@ -189,42 +186,21 @@ def dynamic_charge(parameters, levels, fine_codes):
     return 0.5 * lsb_charge * (np.maximum(differences, 0) @ rise_gain + np.minimum(differences, 0) @ fall_gain)
 
 
-def sampled_periods(periods, start_clock):
-    """True for each period that the sample-and-hold tracks."""
-    return (start_clock + np.arange(periods)) % 4 == SAMPLE_PHASE
+def hold_kicks(settled_p, settled_n):
+    """Charge that each side gives up to the track that starts in every period.
 
-
-def hold_kicks(parameters, settled_p, settled_n, sampled, addresses):
-    """Drop that each side takes when the sample-and-hold starts a track.
-
-    A track connects a bottom plate, at V0, to its output while the top plate
-    is held at VDDA, so the output gives up C (V - V0) and its drop rises by
-    that charge over its capacitance. The hold tracks in the sampled periods
-    only, and its bottom plates start from the last reference, in series with
-    the top plates that still carry the comparison: V0 differs from the common
-    mode by (1 - g) V_ref + g V_s of the sample before, shared between the
-    sides, where g is the hold's gain and V_ref is the reference tap on the
-    previous sample's grid code (its reference address).
+    A track connects a bottom plate at V0 to its output while the top plate
+    is held at VDDA, so the output gives up C (V - V0). The sample-and-hold's
+    capacitors track one period in four and its dummies each of the other
+    three, all from bottom plates shorted to their pair's common mode, which
+    lies within half an LSB of the output's. Each side therefore gives up
+    C (V - V_cm) every period, a share of its own level: a gain.
     """
-    periods = len(settled_p)
-    outputs = settled_n - settled_p
     common = 0.5 * (settled_p + settled_n)
-    references = reference_output(parameters, np.asarray(addresses))
-    zero_p = common.copy()
-    zero_n = common.copy()
-    last = None
-    for k in np.nonzero(sampled)[0]:
-        if last is not None:
-            start = (1 - parameters.sh_gain) * references[last] + parameters.sh_gain * outputs[last]
-            zero_p[k] = common[k] - 0.5 * start
-            zero_n[k] = common[k] + 0.5 * start
-        last = k
-    kick_p = np.where(sampled, HOLD_CAPACITANCE_F * (zero_p - settled_p), 0.0)
-    kick_n = np.where(sampled, HOLD_CAPACITANCE_F * (zero_n - settled_n), 0.0)
-    return kick_p, kick_n
+    return HOLD_CAPACITANCE_F * (common - settled_p), HOLD_CAPACITANCE_F * (common - settled_n)
 
 
-def side_transients(parameters, levels, fine_codes, hold=None):
+def side_transients(parameters, levels, fine_codes, hold=False):
     """Settled drop, drop at each period start and settling rate of each side, eqs. 3.8 to 3.12.
 
     Each side is a first-order network whose conductance and capacitance
@@ -232,9 +208,9 @@ def side_transients(parameters, levels, fine_codes, hold=None):
     its switched capacitance Delta C to the new side, which injects the
     charge Delta C times the voltage between the sides (eqs. 3.8 and 3.9).
     The dynamic charge of the transitions (eq. 3.6) goes half to each side.
-    Given hold, the sampled periods and each period's reference address, the
-    sample-and-hold's tracks take their charge (hold_kicks) at the start of
-    the period. Drops are taken from VDDA.
+    With hold, each period's track of the sample-and-hold or its dummy takes
+    its charge (hold_kicks) at the start of the period. Drops are taken from
+    VDDA.
     """
     current_p, current_n = static_currents(parameters, levels, fine_codes)
     conductance_p = output_conductance(parameters, parameters.load_p_ohm, current_p)
@@ -254,9 +230,8 @@ def side_transients(parameters, levels, fine_codes, hold=None):
         charge = np.zeros(len(current_p))
     kick_p = 0.5 * charge / capacitance_p
     kick_n = 0.5 * charge / capacitance_n
-    if hold is not None:
-        sampled, addresses = hold
-        hold_p, hold_n = hold_kicks(parameters, settled_p, settled_n, np.asarray(sampled, dtype=bool), addresses)
+    if hold:
+        hold_p, hold_n = hold_kicks(settled_p, settled_n)
         # The loop below lowers drop_p by kick_p and raises drop_n by kick_n
         kick_p = kick_p - hold_p / capacitance_p
         kick_n = kick_n + hold_n / capacitance_n
@@ -295,13 +270,13 @@ def output_waveform(parameters, levels, fine_codes, oversampling=OVERSAMPLING):
     return waves[1] - waves[0]
 
 
-def period_mean_output(parameters, levels, fine_codes, hold=None):
+def period_mean_output(parameters, levels, fine_codes, hold=False):
     """Differential output averaged over each period in closed form.
 
     The grid of output_waveform samples each step at its end, so it counts
     little of a charge that settles within one step. Here each side's
-    exponential is integrated exactly. Given hold (side_transients), the
-    sampled periods carry the sample-and-hold's tracks.
+    exponential is integrated exactly. With hold, every period carries a
+    track of the sample-and-hold or its dummy.
     """
     means = []
     for settled, start, rate in side_transients(parameters, levels, fine_codes, hold):

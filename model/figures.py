@@ -17,10 +17,10 @@ SFDR_TONES = (17, 57)
 TIMED_LINES = list(range(dac.MSB_CELLS)) + [dac.MSB_CELLS + bit for bit in range(4, dac.FINE_BITS)]
 
 # Decision shift after a reference tap change, in LSB at the DAC output
-# The sense bench at ss_cold read +1.2 LSB after a change from tap 60 to 4
-# and -0.4 LSB after 4 to 60; it is taken as linear in the change between.
-MEMORY_SLOPE_LSB = 0.8 / 56
-MEMORY_BOW_LSB = 0.4 / 56
+# The sense bench at ss_cold read +0.78 LSB after a change from tap 60 to 4
+# and -0.61 LSB after 4 to 60; it is taken as linear in the change between.
+MEMORY_SLOPE_LSB = 0.69 / 56
+MEMORY_BOW_LSB = 0.085 / 56
 
 
 class Comparator:
@@ -129,7 +129,7 @@ def calibrated_record(parameters, coefficients_lsb, codes, start_clock=1, run_in
 
     The record is taken as one period of a coherent tone, so its last codes
     run in ahead of it and its first period switches from its true predecessor.
-    The sample-and-hold tracks one period in four throughout.
+    Every period carries a track of the sample-and-hold or its dummy.
     """
     codes = np.asarray(codes)
     codes = np.concatenate([codes[codes.size - run_in:], codes])
@@ -137,8 +137,7 @@ def calibrated_record(parameters, coefficients_lsb, codes, start_clock=1, run_in
     clocks = start_clock + np.arange(codes.size)
     corrections = calibration.correction(raw[codes >> 6], calibration.dither(clocks))
     levels, fine_codes = dac.split_code(codes, corrections)
-    hold = (dac.sampled_periods(codes.size, start_clock), codes >> 4)
-    return dac.period_mean_output(parameters, levels, fine_codes, hold)[run_in:]
+    return dac.period_mean_output(parameters, levels, fine_codes, hold=True)[run_in:]
 
 
 def calibrated_sfdr(parameters, coefficients_lsb, tone):

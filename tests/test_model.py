@@ -98,22 +98,26 @@ def test_inl_rejects_garbled_transfer():
 
 
 def test_ideal_spectrum_is_that_of_the_codes():
-    print("checking the ideal DAC's SFDR, without the sample-and-hold, against the codes' own")
+    print("checking the ideal DAC's SFDR, sample-and-hold and dummies tracking, against the codes' own")
     codes = spectrum.tone_codes(17 * 32, figures.RECORD)
-    levels, fine_codes = dac.split_code(codes, np.zeros(codes.size, dtype=int))
-    record = dac.period_mean_output(ideal(), levels, fine_codes)
+    record = figures.calibrated_record(ideal(), np.zeros(16), codes)
     assert spectrum.sfdr_db(record, 17 * 32) == pytest.approx(spectrum.sfdr_db(codes.astype(float), 17 * 32),
                                                                abs=0.01)
 
 
-def test_hold_tracks_fold_the_tone():
-    print("checking that tracks from the last reference fold the tone about fs/4")
+def test_hold_tracks_are_a_gain():
+    print("checking that a track in every period from the common mode scales the output")
     codes = spectrum.tone_codes(17, 128)
-    record = figures.calibrated_record(ideal(c_load_f=1.3e-12), np.zeros(16), codes)
-    magnitude = np.abs(np.fft.rfft(record))
-    magnitude[[0, 17]] = 0
-    assert np.argmax(magnitude) in (32 - 17, 32 + 17, 64 - 17)
-    assert spectrum.sfdr_db(record, 17) < 65
+    parameters = ideal(c_load_f=1.3e-12)
+    levels, fine_codes = dac.split_code(codes, np.zeros(codes.size, dtype=int))
+    clean = dac.period_mean_output(parameters, levels, fine_codes)
+    held = dac.period_mean_output(parameters, levels, fine_codes, hold=True)
+    gain = np.dot(held, clean) / np.dot(clean, clean)
+    # Each side gives up 200 fF times its level through 50 ohm in 5 ns
+    assert gain == pytest.approx(1 - dac.HOLD_CAPACITANCE_F * LOAD_OHM / dac.PERIOD_S, rel=1e-3)
+    # The rest is the kick's share of each transition, a few uV, linear too
+    assert np.max(np.abs(held - gain * clean)) < 1e-5
+    assert spectrum.sfdr_db(held, 17) == pytest.approx(spectrum.sfdr_db(clean, 17), abs=0.01)
 
 
 def test_switched_capacitance_gives_third_order():
