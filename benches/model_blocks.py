@@ -221,6 +221,23 @@ def fill(template_path, values):
     return text
 
 
+def recovered(lines, index):
+    """True where a failed gmin stepping is followed by a stepping that completed.
+
+    ngspice tries dynamic gmin stepping, then true gmin stepping, then source
+    stepping for an operating point, and goes on only once one of them
+    completes, so a failed step followed by a completed one is a solved point.
+    """
+    if not re.search(r"gmin stepping failed", lines[index], re.IGNORECASE):
+        return False
+    for line in lines[index + 1:index + 4]:
+        if re.search(r"stepping completed", line, re.IGNORECASE):
+            return True
+        if ERROR_LINE.search(line) and not re.search(r"stepping failed", line, re.IGNORECASE):
+            return False
+    return False
+
+
 def simulate(folder, name, text):
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
@@ -230,7 +247,9 @@ def simulate(folder, name, text):
     with open(log_path, "w") as handle:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     with open(log_path) as handle:
-        problems = [line.strip() for line in handle if ERROR_LINE.search(line)]
+        lines = handle.read().splitlines()
+    problems = [line.strip() for index, line in enumerate(lines)
+                if ERROR_LINE.search(line) and not recovered(lines, index)]
     if result.returncode != 0 or problems:
         raise BlockError(f"{name}.sp failed (exit {result.returncode}): {' / '.join(problems[:5])}")
 

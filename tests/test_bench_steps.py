@@ -32,3 +32,17 @@ def test_run_script_fails_with_the_script(tmp_path):
     good = tmp_path / "good.py"
     good.write_text("print('figure = 2.5')\n")
     assert bench_steps.printed_figure("bench", bench_steps.run_script("bench", str(good)), "figure") == 2.5
+
+
+def test_block_log_takes_a_recovered_operating_point():
+    print("checking that a failed gmin stepping counts only where no later stepping completed")
+    import model_blocks
+    solved = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+              "Note: Starting true gmin stepping", "Note: True gmin stepping completed"]
+    assert model_blocks.recovered(solved, 1)
+    unsolved = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+                "Note: Starting true gmin stepping", "Warning: True gmin stepping failed",
+                "Note: Starting source stepping", "Warning: source stepping failed"]
+    assert not model_blocks.recovered(unsolved, 1)
+    assert not model_blocks.recovered(unsolved, 3)
+    assert not model_blocks.recovered(["Error: singular matrix"], 0)
