@@ -110,23 +110,42 @@ def plot_spectra(run, out, label):
     save(figure, out / "spectrum.png", f"Model with switching charges, {run.name.replace('_', ' ')}, {label}")
 
 
-def plot_array_tone(spec, out, label):
-    """Uncalibrated spectrum of the array with T and F at the routed delay, at the three corners."""
-    figure, axis = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        run = spec / "array_tone" / corner
-        record = np.loadtxt(run / "array_samples.txt")
+def tone_panel(axis, records, title):
+    """Spectra of 128-sample tone records, one per corner, with their SFDR in the legend."""
+    for corner, (record, sfdr) in records.items():
         power = np.abs(np.fft.rfft(record))[1:] ** 2
         level = 10 * np.log10(power / power.max())
         frequency = np.arange(1, level.size + 1) / record.size
-        sfdr = figure_of(run / "command.log", "sfdr_array_db")
         axis.plot(frequency, level, linewidth=0.7, label=f"{corner}, SFDR {sfdr:.1f} dB")
+    axis.set_title(title, fontsize=8)
     axis.set_xlabel("Frequency (fs)")
-    axis.set_ylabel("Power (dBc)")
     axis.set_ylim(-130, 5)
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
-    save(figure, out / "array_tone.png", f"array_tone bench, extracted core, 17/128 fs, nominal devices, {label}")
+
+
+def tone_records(spec, bench, samples, log, name):
+    """Each corner's period means and SFDR from a tone bench's run folders."""
+    records = {}
+    for corner in CORNERS:
+        run = spec / bench / corner
+        records[corner] = (np.loadtxt(run / samples), figure_of(run / log, name))
+    return records
+
+
+def plot_array_tone(spec, out, label, tone_before=None, tone_before_label=None):
+    """Uncalibrated 17/128 fs spectra of the array alone and of the whole circuit, at the three corners."""
+    panels = [(tone_records(spec, "array_tone", "array_samples.txt", "command.log", "sfdr_array_db"),
+               "Array alone (array_tone)")]
+    if tone_before:
+        panels.append((tone_records(Path(tone_before), "tone", "tone_samples.txt", "post.log", "sfdr_db"),
+                       f"Whole circuit, {tone_before_label}"))
+    panels.append((tone_records(spec, "tone", "tone_samples.txt", "post.log", "sfdr_db"), "Whole circuit (tone)"))
+    figure, axes = plt.subplots(1, len(panels), figsize=(SIZE[0] * len(panels) / 2 + 2, SIZE[1]), sharey=True)
+    for axis, (records, title) in zip(axes, panels):
+        tone_panel(axis, records, title)
+    axes[0].set_ylabel("Power (dBc)")
+    save(figure, out / "array_tone.png", f"Extracted core, T and F at the routed delay, nominal devices, {label}")
 
 
 def plot_transients(spec, out, label):
@@ -179,6 +198,8 @@ def main():
     parser.add_argument("--out", default="doc")
     parser.add_argument("--before", help="charges.json of a charge deck run on the earlier drivers")
     parser.add_argument("--before-label", default="earlier drivers", help="the run that made --before")
+    parser.add_argument("--tone-before", help="a spec folder whose tone bench ran on the earlier sample-and-hold")
+    parser.add_argument("--tone-before-label", default="earlier sample-and-hold", help="the run that made --tone-before")
     arguments = parser.parse_args()
     spec = Path(arguments.spec)
     out = Path(arguments.out)
@@ -189,7 +210,7 @@ def main():
     print(f"plots: spectra from {run}")
     plot_spectra(run, out, arguments.label)
     plot_transients(spec, out, arguments.label)
-    plot_array_tone(spec, out, arguments.label)
+    plot_array_tone(spec, out, arguments.label, arguments.tone_before, arguments.tone_before_label)
     if arguments.before:
         after = spec / "model_sfdr" / "ss_cold_sample_1" / "charges.json"
         plot_instants(arguments.before, after, out, arguments.label, arguments.before_label)
