@@ -3,7 +3,7 @@ Sylca datasheet
 
 Sylca is a 10-bit, 200 MS/s current-steering transmit DAC hard macro on SKY130 at 1.8 V. It steers 4 mA of full-scale current into two on-chip 50 ohm loads, so you get a differential output of 0.4 V peak to peak with a 0.39 mV LSB and no external termination. Fifteen unary MSB cells of 64 LSB carry the coarse code and a 7-bit binary fine section the rest. A background calibration compares each MSB level with a 64-segment resistor string and corrects its static error in the digital domain with a multipath sign-error LMS filter (A. Fenaroli, "Techniques for High Speed and Low Power Digital-to-Analog Converters", doctoral dissertation, Politecnico di Milano, 2014, sections 4.4 and 4.5). You feed it a code on every clock edge, a 62.5 uA reference current and a clock, and it calibrates itself while it converts.
 
-Every figure below names the run that made it. Unless a row says otherwise, it comes from the clean-clone CI run of revision e76658b, in which ``bash .ci/run`` ran ``signoff run`` on ``signoff/sylca.toml`` and ``signoff/msb_core.toml`` in 36.5 minutes on 8 cores and exited 0 with SIGNOFF OPEN. Every figure of the array's switching (its tone, the charges, the instants, and the calibrated SFDR and agreement that take them) was read with T and F at the routed logic's output delay of the table under Timing.
+Every figure below names the run that made it. Unless a row says otherwise, it comes from the clean-clone CI run of revision 43b5a7a, in which ``bash .ci/run`` ran ``signoff run`` on ``signoff/sylca.toml`` and ``signoff/msb_core.toml`` in 34.7 minutes on 8 cores and exited 0 with SIGNOFF OPEN. Every figure of the array's switching (its tone, the charges, the instants, and the calibrated SFDR and agreement that take them) was read with T and F at the routed logic's output delay of the table under Timing.
 
 Default conditions
 ------------------
@@ -145,7 +145,7 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - top bench ramp gain (0.948, 1.021, 1.099), extracted
    * - Calibrated INL at most 1.0 LSB, share of 200 seeds
      - at least 95%
-     - 100% (worst seed 0.94 LSB)
+     - 100% (worst seed 0.88 LSB)
      - ss_cold, seed 16
      - model
    * - INL before calibration, 200 seeds
@@ -155,22 +155,22 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - model
    * - INL after calibration, 200 seeds
      -
-     - 0.13 to 0.94 LSB (median 0.40, 95th percentile 0.66)
+     - 0.11 to 0.88 LSB (median 0.34, 95th percentile 0.62)
      - ss_cold
      - model
    * - Calibrated INL at most 0.5 LSB (stretch)
      - at least 95%
-     - 73.5%, missed
+     - 79.5%, missed
      - ss_cold
      - model
    * - Calibrated SFDR, 17/128 fs, with every line's rise and fall charge
      - at least 60 dB
-     - 65.62 dB (70.44 dB without the charges)
+     - 65.59 dB (70.50 dB without the charges)
      - ss_cold, seed 1
      - model with the charge deck, 20 seeds a corner
    * - Calibrated SFDR, 57/128 fs, with the charges (stretch)
      - at least 55 dB
-     - 64.59 dB
+     - 64.39 dB
      - ss_cold, seed 8
      - model with the charge deck, 20 seeds a corner
    * - Spread (sigma) of the switching instants, lines of 16 LSB or more, worse direction
@@ -180,24 +180,29 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - charge deck, 20 seeds a corner
    * - Mean instant steered to OUTN less steered to OUTP, the same lines
      - at most 5 ps (own row)
-     - 3.945 ps
+     - 3.943 ps
      - ss_cold, seed 19
      - charge deck, 20 seeds a corner
    * - Decisions until every coefficient stays within 0.25 LSB of final
      - at most 65536
-     - 38559
-     - ss_cold, seed 64
+     - 37572
+     - ss_cold, seed 165
      - model, 200 seeds
    * - The same after 16384 decisions idle at D = 512
      -
-     - 39278
-     - ss_cold
+     - 38428
+     - ss_cold, seed 60
      - model, 200 seeds
    * - Uncalibrated SFDR of the array, 17/128 fs over 128 samples, nominal devices
      - at least 60 dB (own row)
-     - 73.211 dB (73.446 at tt, 73.728 at ss_cold)
+     - 73.251 dB (73.562 at tt, 73.826 at ss_cold)
      - ff_hot
      - array_tone bench, extracted
+   * - Uncalibrated SFDR of the whole circuit, 17/128 fs over 128 samples, logic in co-simulation at its routed delays, CAL_EN low, nominal devices
+     - at least 60 dB (own row)
+     - 73.126 dB (73.249 at tt, 73.240 at ff_hot)
+     - ss_cold
+     - tone bench, whole circuit, extracted
    * - Uncalibrated SFDR, model against extracted array, 17/128 fs over 128 samples
      - at most 3 dB apart
      - 0.03 to 2.45 dB apart over three seeds a corner (array 65.10 to 73.51 dB), run outside CI because the nine runs take about 175 CPU-minutes (``make agreement`` on revision 9094b02, 1100 to 1284 CPU-seconds a run with nine side by side)
@@ -205,19 +210,24 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - extracted array and model
    * - Ramp INL, 128 points in steps of 8 codes, logic in the loop
      - at most 1.0 LSB
-     - 0.0165 LSB
+     - 0.0174 LSB
      - tt
      - whole circuit, extracted
    * - Largest error of an 8-code ramp step
      - at most 1.0 LSB
-     - 0.0375 LSB
-     - ff_hot
+     - 0.1219 LSB
+     - ss_cold
      - whole circuit, extracted
-   * - Full-scale step settling to 0.5 LSB
+   * - Full-scale step settling to 0.5 LSB, the array alone (the specification's row)
      - at most 4 ns
      - 1.244 ns
      - ss_cold
-     - array, extracted
+     - array_step bench, array, extracted
+   * - Full-scale step settling to 0.5 LSB, whole circuit, within the step's period, which holds a track of the sample-and-hold or of its dummies
+     -
+     - 3.679 ns (2.408 at tt, 1.726 at ff_hot)
+     - ss_cold
+     - top bench, whole circuit, extracted
    * - Wake-up to within 1 LSB after PD falls
      - at most 2 us
      - 485 ns
@@ -225,12 +235,12 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - whole circuit, extracted
    * - Power-down current, logic leakage included
      - at most 10 uA
-     - 8.122 uA (analog 0.715 uA, logic 1.15 x 6.441 uA)
+     - 7.748 uA (analog 0.341 uA, logic 1.15 x 6.441 uA)
      - ff_hot
      - whole circuit and OpenSTA on the synthesised logic
    * - Analog power, 200 MS/s, codes alternating 0 and 1023
      - at most 24 mW
-     - 10.954 mW
+     - 10.967 mW
      - tt
      - whole circuit, extracted
    * - Comparator offset sigma, 30 mismatch samples
@@ -240,13 +250,15 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - comparator with preamplifier
    * - Comparator noise at its input, estimate
      -
-     - 0.21 to 0.30 mV rms (0.84 to 1.56 LSB at the output)
+     - 0.21 to 0.30 mV rms (0.80 to 1.56 LSB at the output)
      - ss_cold to ff_hot
      - .noise of the preamplifier plus kT/C of the hold capacitors
 
+Every period of the whole circuit holds one track: the sample-and-hold's in the sampled period and its dummies' in the other three. Each track connects 200 fF a side, shorted beforehand to its pair's common mode, to OUTP and OUTN, which give up C (V - V_cm), about 0.2% of their level, and return within the period. In the period means, and so in the spectrum, that is a gain, and the whole circuit's tone matches the array's. The level at the end of a period comes later than in the array alone, as the settling rows show, and the top bench, which reads each ramp level over the last 1.5 ns of its period, reads 0.1408 LSB of INL at ss_cold (0.0174 at tt, the ramp INL row's corner). On the sense bench the smallest input at the strobe after a full-range tap change is 286, 289 and 215 uV at tt, ss_cold and ff_hot, with the DAC 2 LSB from the reference.
+
 The power-down row adds 1.15 times OpenSTA's leakage of the synthesised logic at ff_100C_1v95. The routed logic of the same CI run (flow bench) leaks 7.283 uA at ff_100C_1v95, 1.131 times the synthesised figure, so the row's allowance of 1.15 times covers the flow's latches, buffers and clock tree.
 
-Calibration corrects static errors only, so the calibrated spectrum keeps the harmonics of the switching's timing. The calibrated SFDR rows therefore come from the model with a rise and a fall charge for every line, measured by the charge deck at the same corner and seed on the array's own mismatch draws, and with each period of the record integrated exactly. The drivers switch every line of 16 LSB or more within 6.193 ps (sigma) of the others and within 3.945 ps between the two directions at the worst seed, so against the charge-free figure of the same seed the charges lower the calibrated SFDR by at most 5.28 dB (66.80 against 72.08 dB at ss_cold seed 3) and raise it at some seeds by up to 2.81 dB. The instants carry about 2 ps rms of numerical noise from the placement of the simulator's time points, which the spread figure includes.
+Calibration corrects static errors only, so the calibrated spectrum keeps the harmonics of the switching's timing. The calibrated SFDR rows therefore come from the model with a rise and a fall charge for every line, measured by the charge deck at the same corner and seed on the array's own mismatch draws, and with each period of the record integrated exactly. The model also takes each period's track of the sample-and-hold or its dummies, C (V - V_cm) from each side, which is a gain. The drivers switch every line of 16 LSB or more within 6.193 ps (sigma) of the others and within 3.943 ps between the two directions at the worst seed, so against the charge-free figure of the same seed the charges lower the calibrated SFDR by at most 4.91 dB (66.43 against 71.34 dB at ss_cold seed 3) and raise it at some seeds by up to 3.36 dB (tt seed 10). The instants carry about 2 ps rms of numerical noise from the placement of the simulator's time points, which the spread figure includes.
 
 The full-scale swing differs between corners because the loads are on-chip poly resistors. The string is the same poly and its current comes from the same bias, so the reference scales with the output and calibration is unaffected.
 
@@ -262,19 +274,19 @@ Calibration runs in the background whenever CAL_EN is high. Each of the sixteen 
      - Value
      - Source
    * - Decisions to settle, 200 seeds at ss_cold
-     - 26051 to 38559 (worst seed 64), about 12 ms of uniformly distributed codes
+     - 26242 to 37572 (worst seed 165), about 12 ms of uniformly distributed codes
      - model
    * - Comparator offset referred to the output, 200 seeds at ss_cold
-     - -13.0 to +11.3 LSB
+     - -11.3 to +12.8 LSB
      - model, block simulations of each seed
    * - Comparator noise referred to the output, estimate
-     - 0.84 to 0.88 LSB rms at ss_cold, 1.17 at tt, 1.56 at ff_hot
+     - 0.80 to 0.89 LSB rms at ss_cold, 1.17 at tt, 1.56 at ff_hot
      - model, block simulations
    * - Dither's cost in SNR
      - about 4.8 dB against a plain 10-bit quantiser
      - the correction's error variance, 1/12 + 1/6 LSB squared
 
-In the model the MSB cells, each 64 fingers of the fine unit, match to about 0.08%, so the uncalibrated INL is already 0.10 to 0.45 LSB at ss_cold. Calibration ties each level to a tap of the string, and the calibrated INL then follows the string, the loads and the fine section's gain against the string, which leaves a sawtooth within each level (INL plot below). The calibrated INL is 0.13 to 0.94 LSB, inside the 1.0 LSB limit on every seed, but above the uncalibrated figure on most. The coefficients also absorb the comparator's offset, up to 13 LSB referred to the output over these seeds, which never appears as INL.
+In the model the MSB cells, each 64 fingers of the fine unit, match to about 0.08%, so the uncalibrated INL is already 0.10 to 0.45 LSB at ss_cold. Calibration ties each level to a tap of the string, and the calibrated INL then follows the string, the loads and the fine section's gain against the string, which leaves a sawtooth within each level (INL plot below). The calibrated INL is 0.11 to 0.88 LSB, inside the 1.0 LSB limit on every seed, but above the uncalibrated figure on most. The coefficients also absorb the comparator's offset, up to 12.8 LSB referred to the output over these seeds, which never appears as INL.
 
 After a reset with CAL_EN low every coefficient is zero, and you measure the uncalibrated DAC.
 
@@ -288,10 +300,10 @@ Power and area
      - Value
      - Source
    * - Analog power at 200 MS/s, tt
-     - 10.954 mW
+     - 10.967 mW
      - power bench, whole circuit
    * - Power-down current, ff_hot
-     - 8.122 uA
+     - 7.748 uA
      - pd bench
    * - Drawn MSB core
      - 470.1 x 71.0 um, 33376 um2
@@ -313,30 +325,30 @@ Calibration logic
      - Run
    * - Logic bench, every output and coefficient against the model at every period
      - 0 mismatches in 98888 periods, 3626 decisions
-     - CI run of e76658b
+     - CI run of 43b5a7a
    * - Unknown output bits after reset, RTL and synthesised netlist with the kit's cell models
      - 0
-     - reset test of ``logic/reset_test.py``, CI run of e76658b
+     - reset test of ``logic/reset_test.py``, CI run of 43b5a7a
    * - Routing violations, stock OpenROAD flow (sky130hd)
      - 0
-     - flow bench, CI run of e76658b
+     - flow bench, CI run of 43b5a7a
    * - Worst slack with a 5% derate, slow and fast Liberty
      - 0.000 ns slow (REF_A at ss_n40C_1v60, which must settle 1.25 ns before the next edge), 0.072 ns fast
-     - flow bench, CI run of e76658b
+     - flow bench, CI run of 43b5a7a
    * - Earliest change of T, F, REF_A and COMP_CLK after the CLK edge, fast corner
      - 2.752 ns, against the 1.5 ns the drivers need
-     - flow bench, CI run of e76658b
+     - flow bench, CI run of 43b5a7a
    * - Latest change of T and F after the CLK edge, slow corner
      - 4.482 ns, against the 5.0 ns the drivers need
-     - flow bench, CI run of e76658b
+     - flow bench, CI run of 43b5a7a
    * - Routed leakage at ff_100C_1v95
      - 7.283 uA, 1.131 times the synthesised 6.441 uA
-     - flow bench, CI run of e76658b
+     - flow bench, CI run of 43b5a7a
 
 Plots
 -----
 
-Each plot names its run under it. The INL and convergence plots show ss_cold seed 16, the seed with the largest calibrated INL of that run, and the spectra the model_sfdr seed with the lowest calibrated SFDR. The plot of the switching instants puts the charge deck of the previous drivers with T and F at the routed delay (revision 54eceed, ss_cold seed 1) beside the present ones, and the array's spectra at the three corners come from the array_tone bench. The plots are made by ``doc/plots.py`` from the run's folders.
+Each plot names its run under it. The INL and convergence plots show ss_cold seed 16, the seed with the largest calibrated INL of that run, and the spectra the model_sfdr seed with the lowest calibrated SFDR. The tone plot shows the array alone, the whole circuit with the earlier sample-and-hold (``signoff sim`` of the tone bench on revision 9d995ec) and the whole circuit now. The plot of the switching instants puts the charge deck of the previous drivers with T and F at the routed delay (revision 54eceed, ss_cold seed 1) beside the present ones, and the array's spectra at the three corners come from the array_tone bench. The plots are made by ``doc/plots.py`` from the run's folders.
 
 .. image:: inl.png
 

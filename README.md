@@ -24,22 +24,22 @@ Sylca is a 10-bit, 200 MS/s current-steering transmit DAC hard macro for the I/Q
 
 ## Results
 
-The figures below come from the clean-clone run of `bash .ci/run` on revision e76658b (2026-12-21, 36.5 minutes on 8 cores, 224.9 CPU-minutes, exit 0 with SIGNOFF OPEN), which runs `signoff run` on `signoff/msb_core.toml` and `signoff/sylca.toml`, unless a row names another run. Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The MSB core is drawn, and every bench that holds it (array_step, wake, pd, power, top, loop, preset) simulates its extracted netlist, capacitance only. The other blocks are schematics with estimated wire loads. The model rows take their parameters from block simulations at the same corner and mismatch seed (`benches/model_blocks.py`), and the calibrated SFDR rows also take each line's current, rise and fall charge and switching instants from the charge deck at that corner and seed (`benches/agreement_charges.py`, run by `benches/model_sfdr.py`). The array's tone, the charge deck and the agreement drive T and F at the logic's routed output delay that the whole-circuit benches use (`benches/logic_delays.spice`): the latest change at ss_cold (4.482 ns after the CLK edge) and tt (3.409 ns), and the earliest at ff_hot (2.942 ns, where the latest is 3.119 ns). The datasheet, `doc/datasheet.rst`, gives every figure with its conditions and plots.
+The figures below come from the clean-clone run of `bash .ci/run` on revision 43b5a7a (2026-12-22, 34.7 minutes on 8 cores, 182.4 CPU-minutes, exit 0 with SIGNOFF OPEN), which runs `signoff run` on `signoff/msb_core.toml` and `signoff/sylca.toml`, unless a row names another run. Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The MSB core is drawn, and every bench that holds it (array_step, wake, pd, power, top, loop, preset) simulates its extracted netlist, capacitance only. The other blocks are schematics with estimated wire loads. The model rows take their parameters from block simulations at the same corner and mismatch seed (`benches/model_blocks.py`), and the calibrated SFDR rows also take each line's current, rise and fall charge and switching instants from the charge deck at that corner and seed (`benches/agreement_charges.py`, run by `benches/model_sfdr.py`). The array's tone, the charge deck and the agreement drive T and F at the logic's routed output delay that the whole-circuit benches use (`benches/logic_delays.spice`): the latest change at ss_cold (4.482 ns after the CLK edge) and tt (3.409 ns), and the earliest at ff_hot (2.942 ns, where the latest is 3.119 ns). The datasheet, `doc/datasheet.rst`, gives every figure with its conditions and plots.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| Calibrated INL at most 1.0 LSB | 95% of 200 seeds | 100% (worst 0.94 LSB) | ss_cold | model |
-| Calibrated SFDR, 17/128 fs, with every line's rise and fall charge | at least 60 dB | 65.62 dB (70.44 dB without the charges) | ss_cold, seed 1 | model with the charge deck, 20 seeds a corner |
-| Calibrated SFDR, 57/128 fs, with the charges (stretch) | at least 55 dB | 64.59 dB | ss_cold, seed 8 | model with the charge deck, 20 seeds a corner |
-| Coefficients within 0.25 LSB of final | at most 65536 decisions | 38559 | ss_cold, seed 64 | model, 200 seeds |
+| Calibrated INL at most 1.0 LSB | 95% of 200 seeds | 100% (worst 0.88 LSB) | ss_cold | model |
+| Calibrated SFDR, 17/128 fs, with every line's rise and fall charge | at least 60 dB | 65.59 dB (70.50 dB without the charges) | ss_cold, seed 1 | model with the charge deck, 20 seeds a corner |
+| Calibrated SFDR, 57/128 fs, with the charges (stretch) | at least 55 dB | 64.39 dB | ss_cold, seed 8 | model with the charge deck, 20 seeds a corner |
+| Coefficients within 0.25 LSB of final | at most 65536 decisions | 37572 | ss_cold, seed 165 | model, 200 seeds |
 | Uncalibrated SFDR, model against extracted array | at most 3 dB | met outside CI, 0.03 to 2.45 dB apart over three seeds a corner (array 65.10 to 73.51 dB), and open in CI because the nine runs take about 175 CPU-minutes (`make agreement` on revision 9094b02, 1100 to 1284 CPU-seconds a run with nine side by side) | | extracted array and model |
-| Ramp INL, whole circuit with the logic in the loop | at most 1.0 LSB | 0.0165 LSB | tt | transistors, extracted core |
-| Ramp DNL of an 8-code step, whole circuit | at most 1.0 LSB | 0.0375 LSB (from 0.0169) | all three | transistors, extracted core |
+| Ramp INL, whole circuit with the logic in the loop | at most 1.0 LSB | 0.0174 LSB | tt | transistors, extracted core |
+| Ramp DNL of an 8-code step, whole circuit | at most 1.0 LSB | 0.1219 LSB (from 0.0189) | all three | transistors, extracted core |
 | Full-scale step settling to 0.5 LSB, array | at most 4 ns | 1.244 ns (from 0.835) | all three | transistors, extracted core |
 | Full-scale step settling to 0.5 LSB, core alone | at most 4 ns | 1.14 ns (from 0.903) | all three | extracted core |
 | Wake-up to 1 LSB after PD falls | at most 2 us | 485 ns (from 435) | all three | transistors, extracted core |
-| Power-down current with the logic's leakage | at most 10 uA | 8.122 uA (analog 0.715 uA, logic 1.15 x 6.441 uA) | ff_hot | transistors and OpenSTA |
-| Analog power at 200 MS/s | at most 24 mW | 10.954 mW | tt | transistors, extracted core |
+| Power-down current with the logic's leakage | at most 10 uA | 7.748 uA (analog 0.341 uA, logic 1.15 x 6.441 uA) | ff_hot | transistors and OpenSTA |
+| Analog power at 200 MS/s | at most 24 mW | 10.967 mW | tt | transistors, extracted core |
 | Comparator offset sigma, 30 mismatch samples | at most 2 mV | 1.602 mV (from 1.343) | all three | transistors |
 | Logic against the model, every period | 0 mismatches | 0 | | Icarus |
 | Unknown output bits after reset, RTL and synthesised netlist | 0 | 0 | | Icarus |
@@ -53,14 +53,15 @@ The project's own rows hold these checks, each met in that run:
 | loop_sign | idle at D = 512 with calibration on from reset, DEC takes both values in decisions 49 to 64, so a loop of the wrong sign would run away | loop, whole circuit with the logic, three corners |
 | preset_sign | every coefficient preset to -8 and then +8 LSB, D = 64 and then 960 sampled with the opposite code in the other three periods, and every one of the 16 decisions has the right sign | preset, whole circuit with the logic, three corners |
 | sense_errors | eight full-range tap changes (taps 4 and 60) with the DAC 2 LSB above or below the reference, no wrong decision | sense, reference, S/H and comparator, three corners |
-| inl_cal_seeds | calibrated INL at most 1.0 LSB on each of two seeds at ss_cold (0.32 and 0.62 LSB), the short run that the fine section's planted fault aims at | model_seed |
-| array_sfdr | uncalibrated 17/128 fs SFDR over 128 samples of the array with the extracted core and nominal devices, at least 60 dB: 73.446, 73.728 and 73.211 dB at tt, ss_cold and ff_hot | array_tone, three corners |
+| inl_cal_seeds | calibrated INL at most 1.0 LSB on each of two seeds at ss_cold (0.32 and 0.53 LSB), the short run that the fine section's planted fault aims at | model_seed |
+| array_sfdr | uncalibrated 17/128 fs SFDR over 128 samples of the array with the extracted core and nominal devices, at least 60 dB: 73.562, 73.826 and 73.251 dB at tt, ss_cold and ff_hot | array_tone, three corners |
+| tone_sfdr | uncalibrated 17/128 fs SFDR over 128 samples of the whole circuit, the logic in co-simulation at its routed delays with CAL_EN low, the sample-and-hold and comparator running, extracted core and nominal devices, at least 60 dB: 73.249, 73.126 and 73.240 dB at tt, ss_cold and ff_hot | tone, three corners |
 | timing_spread | spread (sigma) of the switching instants of the lines of 16 LSB or more (T0 to T14, F4 to F6), the worse of the two directions, at most 8 ps: worst 6.193 ps (ss_cold, seed 3) | model_sfdr's charge deck, 20 seeds at three corners |
-| timing_direction | mean instant of a line steered to OUTN less that of one steered to OUTP over the same lines, at most 5 ps: worst 3.945 ps (ss_cold, seed 19) | model_sfdr's charge deck, 20 seeds at three corners |
+| timing_direction | mean instant of a line steered to OUTN less that of one steered to OUTP over the same lines, at most 5 ps: worst 3.943 ps (ss_cold, seed 19) | model_sfdr's charge deck, 20 seeds at three corners |
 
-The planted faults are caught in the same run: VREFP and VREFN exchanged between the reference and the S/H (row sense_errors), one cell's OUTP and OUTN straps exchanged in the drawn core (LVS), bit 3 of the fine section built from sixteen units (row inl_cal_seeds, 8.40 and 11.33 LSB) and the update's sign reversed for level 11 (row logic_bench, 98849 periods of 98888 wrong). The core row comes from `signoff run signoff/msb_core.toml`, which also passes DRC in KLayout and Magic and LVS in netgen, and ends in SIGNOFF PASS. The open items are listed in `signoff/pending`, which `make check` prints. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (see `doc/crossings.rst`), and every block passes there.
+The planted faults are caught in the same run: VREFP and VREFN exchanged between the reference and the S/H (row sense_errors), one cell's OUTP and OUTN straps exchanged in the drawn core (LVS), bit 3 of the fine section built from sixteen units (row inl_cal_seeds, 9.75 and 10.58 LSB) and the update's sign reversed for level 11 (row logic_bench, 98849 periods of 98888 wrong). The core row comes from `signoff run signoff/msb_core.toml`, which also passes DRC in KLayout and Magic and LVS in netgen, and ends in SIGNOFF PASS. The open items are listed in `signoff/pending`, which `make check` prints. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (see `doc/crossings.rst`), and every block passes there.
 
-Note these weak points of this revision. The whole CI run is above the project's 180 CPU-minutes (next section), and the agreement of the model with the extracted array is not run in CI, because its nine array transients take about 175 CPU-minutes on the same machine (`signoff/pending`). The array tone's figure moves by about 0.3 dB with the order in which Magic lists the extracted core's capacitors, which changes from one extraction to the next. The fine unit's spread reads 0.73% at ss_cold against 0.75%, and the replica's 0.169% against 0.2%, close enough that other mismatch draws read 0.227% once (`doc/design_notes.rst`). REF_A settles 3.743 ns after the CLK edge at ss_n40C_1v60 against its 3.75 ns bound, which leaves the slow slack at 0.000 ns. The switching instants carry about 2 ps rms of numerical noise from the placement of the simulator's time points, and the timing rows read it as spread. After a full-range tap change at ss_cold a decision is still shifted by about +0.78 or -0.61 LSB at the DAC output, depending on the direction of the change (sense bench), and the model carries that shift. The calibrated INL is above the uncalibrated INL on most seeds (datasheet, calibration). The sense bench drives REF_A, SAMPLE and COMP_CLK 1.5 ns after the edge, not at the routed delays, which only the whole-circuit benches use.
+Note these weak points of this revision. The whole CI run is above the project's 180 CPU-minutes (next section), and the agreement of the model with the extracted array is not run in CI, because its nine array transients take about 175 CPU-minutes on the same machine (`signoff/pending`). The array tone's figure moves by about 0.3 dB with the order in which Magic lists the extracted core's capacitors, which changes from one extraction to the next. The fine unit's spread reads 0.73% at ss_cold against 0.75%, and the replica's 0.169% against 0.2%, close enough that other mismatch draws read 0.227% once (`doc/design_notes.rst`). REF_A settles 3.743 ns after the CLK edge at ss_n40C_1v60 against its 3.75 ns bound, which leaves the slow slack at 0.000 ns. The switching instants carry about 2 ps rms of numerical noise from the placement of the simulator's time points, and the timing rows read it as spread. After a full-range tap change at ss_cold a decision is still shifted by about +0.78 or -0.61 LSB at the DAC output, depending on the direction of the change (sense bench), and the model carries that shift. The calibrated INL is above the uncalibrated INL on most seeds (datasheet, calibration). The sense bench drives REF_A, SAMPLE and COMP_CLK 1.5 ns after the edge, not at the routed delays, which only the whole-circuit benches use. Every period of the whole circuit holds a track of the sample-and-hold or of its dummies, which the outputs recover from within the period: the whole circuit settles a full-scale step to 0.5 LSB in 3.679 ns at ss_cold (top bench, within the step's period; 2.408 ns at tt) against 1.244 ns for the array alone, and the top bench, which reads the last 1.5 ns of each period, reads 0.1408 LSB of ramp INL at ss_cold, against 0.0323 LSB with the earlier sample-and-hold (`signoff sim` of revision 9d995ec). The whole-circuit tone took 846 to 1030 seconds a corner by ngspice's count, the costliest bench of CI, and at tt and ss_cold it is above the project's bound of 15 CPU-minutes for one run.
 
 ## Matching and correction range
 
@@ -79,12 +80,12 @@ The coefficients saturate at plus and minus 32 LSB. The table below refers the c
 
 | Term | Sigma (LSB) | 3 sigma (LSB) | Source |
 |---|---|---|---|
-| Comparator offset, 1.602 mV over the S/H gain 0.518 and the 0.3705 mV LSB (ff_hot) | 8.35 | 25.0 | comp_offset and sense rows |
+| Comparator offset, 1.602 mV over the S/H gain 0.517 and the 0.3705 mV LSB (ff_hot) | 8.36 | 25.1 | comp_offset and sense rows |
 | Static error at level 0, mean +0.66 LSB (ff_hot) | 3.02 | 9.1 | mismatch bench |
-| Root sum of squares plus the mean | 8.88 | 27.3 of 32 |  |
-| Linear sum plus the mean |  | 34.7 of 32 |  |
+| Root sum of squares plus the mean | 8.89 | 27.3 of 32 |  |
+| Linear sum plus the mean |  | 34.8 of 32 |  |
 
-The worst corner is ff_hot, where the S/H gain is lowest and the offset largest. At tt the two totals are 22.6 and 29.8 LSB, and at ss_cold 20.1 and 27.0 LSB. The root sum of squares stays inside the range at every corner, but at ff_hot it exceeds the plan's 26 LSB, and the linear sum exceeds the range by 2.7 LSB. Two figures moved against the plan: the S/H gain is 0.52 to 0.56 rather than 0.8, and the comparator's offset sigma reads 1.34 to 1.60 mV from the plain deck that signoff now runs, rather than the plan's 1.2 mV (the earlier Python search read 1.20 to 1.40 mV with other mismatch draws, see `doc/design_notes.rst`). In the model, the largest offset over the 200 seeds at ss_cold is 13.0 LSB at the output, and every seed converges. Note that with m=64 and mult=64 the kit scales a cell's mismatch as 64 separate fingers, so the schematic and the extracted core give the MSB cells the spread of 64 units.
+The worst corner is ff_hot, where the S/H gain is lowest and the offset largest. At tt the two totals are 22.7 and 29.8 LSB, and at ss_cold 20.2 and 27.1 LSB. The root sum of squares stays inside the range at every corner, but at ff_hot it exceeds the plan's 26 LSB, and the linear sum exceeds the range by 2.8 LSB. Two figures moved against the plan: the S/H gain is 0.52 to 0.56 rather than 0.8, and the comparator's offset sigma reads 1.34 to 1.60 mV from the plain deck that signoff now runs, rather than the plan's 1.2 mV (the earlier Python search read 1.20 to 1.40 mV with other mismatch draws, see `doc/design_notes.rst`). In the model, the largest offset over the 200 seeds at ss_cold is 12.8 LSB at the output, and every seed converges. Note that with m=64 and mult=64 the kit scales a cell's mismatch as 64 separate fingers, so the schematic and the extracted core give the MSB cells the spread of 64 units.
 
 ## Pins
 
@@ -139,7 +140,7 @@ Run the tests, which build everything from source (logic, stimuli, the drawn cor
 make check
 ```
 
-`.ci/run` calls `make check` and prints the CPU time of every process it waited for. The last clean-clone run, of revision e76658b with an empty HOME on an 8-core machine of this kind, took 224.9 CPU-minutes and 36.5 minutes, and it includes the logic's stock flow. That is above the project's 180 CPU-minutes, and on a 2-core machine as fast it would take about 112 minutes of CI's 120. The array_tone bench took 653 to 725 CPU-seconds a corner, the loop bench 641 to 689, the top bench 412 to 459, the wake bench 328 to 358, the preset bench 178 to 241, the 60 model_sfdr runs 33.5 CPU-minutes together (27 to 49 CPU-seconds each, 26.6 of them in the charge deck) and the 200 model runs 23.2 (6 to 10 each). Two clean-clone runs of the same code on the same machine earlier that day took 253.2 CPU-minutes (revision 9094b02) and 351.1, with every bench slower by a similar factor, and the run of revision bec8f64 on another machine took 156.3 CPU-minutes, with the loop bench at 508 to 578 CPU-seconds a corner, so these totals compare only roughly. The agreement bench is not in it, because its nine runs took about 175 CPU-minutes together, run beside each other on the same machine.
+`.ci/run` calls `make check` and prints the CPU time of every process it waited for. The last clean-clone run, of revision 43b5a7a with an empty HOME on an 8-core machine of this kind, took 182.4 CPU-minutes and 34.7 minutes, and it includes the logic's stock flow. That is above the project's 180 CPU-minutes, and on a 2-core machine as fast it would take about 91 minutes of CI's 120. By ngspice's own count of each run, the whole-circuit tone took 944, 1030 and 846 seconds at tt, ss_cold and ff_hot, so at tt and ss_cold one run is above the project's 15 CPU-minutes; the array_tone bench took 398 to 448 CPU-seconds a corner, the loop bench 393 to 435 seconds, the top bench 257 to 292, the wake bench 248 to 272, the preset bench 126 to 143, the 60 model_sfdr runs 17.9 CPU-minutes together (16 to 22 CPU-seconds each, 10 to 17 of them in the charge deck) and the 200 model runs 18.1 (5 to 7 each). The run of revision e76658b on the same machine a day earlier, without the tone bench, took 224.9 CPU-minutes, with the array_tone bench at 653 to 725 CPU-seconds a corner, and the clean-clone run of revision fad8a39, with the same benches as the last, took about twice as long for each bench on the same machine, so these totals compare only roughly. The agreement bench is not in it, because its nine runs took about 175 CPU-minutes together, run beside each other on the same machine.
 
 While you design, run one bench at one corner, for example `signoff sim signoff/sylca.toml array_step --corner tt`. `make layout` writes the drawn core to `build/gds/msb_core.gds` and its extracted netlist to `build/layout/msb_core.spice`. `make crossings` runs each block's shortest bench at six crossings of the ranges, outside CI, and writes `build/crossings/table.md` (about 60 CPU-minutes). `make agreement` runs the agreement bench, three seeds at each corner, outside CI (18 to 21 CPU-minutes a run on the machine of the last CI run), into `build/agreement/`. Two developer decks stay outside the sign-off configuration, because no row reads them: `benches/sense_chain.sp` (reference, S/H and comparator at grid codes) and `benches/logic_smoke.sp` (the logic in co-simulation). `make -C logic check` runs the logic's own Icarus testbench, which pytest also runs.
 
