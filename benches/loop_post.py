@@ -83,9 +83,8 @@ def main(bench):
     comp_clk, dec = columns[15:17]
 
     # Decode the applied inputs a quarter period ahead of each edge
-    edges, period = logic_pins.clock_edges(time, clock, vddd / 2)
-    codes = logic_pins.codes_at(time, data, edges - period / 4, vddd / 2)
-    in_reset = ~logic_pins.levels_at(time, rst_n, edges - period / 4, vddd / 2)
+    edges, period, codes, running = logic_pins.applied_inputs(time, clock, data, rst_n, vddd / 2)
+    in_reset = ~running
     if not in_reset.any() or in_reset[-1]:
         raise SystemExit("expected a reset that releases in the stimulus")
     release = edges[np.nonzero(in_reset)[0][-1] + 1]

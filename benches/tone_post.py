@@ -36,12 +36,7 @@ def main():
     out = columns[12]
 
     # Decode the applied inputs a quarter period ahead of each edge
-    edges, period = logic_pins.clock_edges(time, clock, vddd / 2)
-    instants = edges - period / 4
-    keep = instants > time[0]
-    edges, instants = edges[keep], instants[keep]
-    codes = logic_pins.codes_at(time, data, instants, vddd / 2)
-    running = logic_pins.levels_at(time, rst_n, instants, vddd / 2)
+    edges, _, codes, running = logic_pins.applied_inputs(time, clock, data, rst_n, vddd / 2)
 
     # Find the last whole record of the tone after reset
     tone = spectrum.tone_codes(CYCLES, SAMPLES)

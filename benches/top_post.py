@@ -32,10 +32,8 @@ def main():
     out = columns[17] - columns[18]
 
     # Decode the applied inputs a quarter period ahead of each edge
-    edges, period = logic_pins.clock_edges(time, clock, vddd / 2)
-    sample = edges - period / 4
-    codes = logic_pins.codes_at(time, data, sample, vddd / 2)
-    in_reset = ~logic_pins.levels_at(time, rst_n, sample, vddd / 2)
+    edges, _, codes, running = logic_pins.applied_inputs(time, clock, data, rst_n, vddd / 2)
+    in_reset = ~running
     if not in_reset.any() or in_reset[-1]:
         raise SystemExit("expected a reset that releases in the stimulus")
     release = np.nonzero(in_reset)[0][-1] + 1

@@ -31,3 +31,14 @@ def codes_at(time, bits, instants, threshold):
     for weight, bit in enumerate(bits):
         codes += levels_at(time, bit, instants, threshold).astype(int) << weight
     return codes
+
+
+def applied_inputs(time, clock, bits, rst_n, threshold):
+    """Rising clock edges, the period, and the code and the reset pin's level
+    that each edge registers, read a quarter period ahead of it. An edge too
+    close to the start of the record to be read that way is left out."""
+    edges, period = clock_edges(time, clock, threshold)
+    instants = edges - period / 4
+    edges, instants = edges[instants > time[0]], instants[instants > time[0]]
+    running = levels_at(time, rst_n, instants, threshold)
+    return edges, period, codes_at(time, bits, instants, threshold), running

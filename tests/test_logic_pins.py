@@ -75,3 +75,27 @@ def test_levels_refuse_a_garbled_record():
     clock[100] = np.nan
     with pytest.raises(ValueError):
         logic_pins.levels_at(time, clock, [10e-9], 0.9)
+
+
+# Applied inputs
+
+def test_applied_inputs_read_codes_and_reset_at_each_edge():
+    sequence = [0, 0, 512, 64, 960, 1, 513, 8, 1016, 0]
+    time, clock = clock_record()
+    bits = code_record(time, sequence)
+    rst_n = np.where(time > 4e-9, 1.8, 0.0)
+    edges, period, codes, running = logic_pins.applied_inputs(time, clock, bits, rst_n, 0.9)
+    assert period == pytest.approx(PERIOD, rel=1e-3)
+    assert codes.tolist() == sequence
+    assert running.tolist() == [False] + [True] * 9
+
+
+def test_applied_inputs_leave_out_an_edge_too_early_to_read():
+    time, clock = clock_record(rise=1e-9)
+    bits = code_record(time, list(range(10)))
+    edges, _, codes, running = logic_pins.applied_inputs(time, clock, bits, np.full_like(time, 1.8), 0.9)
+    assert edges.size == 9
+    assert edges[0] == pytest.approx(6e-9, abs=20e-12)
+    # The edge at 6 ns reads the code of the first period, a quarter period ahead
+    assert codes.tolist() == list(range(9))
+    assert running.all()
