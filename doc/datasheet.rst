@@ -3,7 +3,7 @@ Sylca datasheet
 
 Sylca is a 10-bit, 200 MS/s current-steering transmit DAC hard macro on SKY130 at 1.8 V. It steers 4 mA of full-scale current into two on-chip 50 ohm loads, so you get a differential output of 0.4 V peak to peak with a 0.39 mV LSB and no external termination. Fifteen unary MSB cells of 64 LSB carry the coarse code and a 7-bit binary fine section the rest. A background calibration compares each MSB level with a 64-segment resistor string and corrects its static error in the digital domain with a multipath sign-error LMS filter (A. Fenaroli, "Techniques for High Speed and Low Power Digital-to-Analog Converters", doctoral dissertation, Politecnico di Milano, 2014, sections 4.4 and 4.5). You feed it a code on every clock edge, a 62.5 uA reference current and a clock, and it calibrates itself while it converts.
 
-Every figure below names the run that made it. Unless a row says otherwise, it comes from the clean-clone CI run of revision 43b5a7a, in which ``bash .ci/run`` ran ``signoff run`` on ``signoff/sylca.toml`` and ``signoff/msb_core.toml`` in 34.7 minutes on 8 cores and exited 0 with SIGNOFF OPEN. Every figure of the array's switching (its tone, the charges, the instants, and the calibrated SFDR and agreement that take them) was read with T and F at the routed logic's output delay of the table under Timing.
+Every figure below names the run that made it. Unless a row says otherwise, it comes from the clean-clone CI run of revision 9a409f9, in which ``bash .ci/run`` ran ``signoff run`` on ``signoff/sylca.toml`` and ``signoff/msb_core.toml`` in 42.7 minutes on 8 cores and exited 0 with SIGNOFF OPEN. Every figure of the array's switching (its tone, the charges, the instants, and the calibrated SFDR and agreement that take them) was read with T and F at the routed logic's output delay of the table under Timing.
 
 Default conditions
 ------------------
@@ -180,7 +180,7 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - charge deck, 20 seeds a corner
    * - Mean instant steered to OUTN less steered to OUTP, the same lines
      - at most 5 ps (own row)
-     - 3.943 ps
+     - 3.954 ps
      - ss_cold, seed 19
      - charge deck, 20 seeds a corner
    * - Decisions until every coefficient stays within 0.25 LSB of final
@@ -195,12 +195,12 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - model, 200 seeds
    * - Uncalibrated SFDR of the array, 17/128 fs over 128 samples, nominal devices
      - at least 60 dB (own row)
-     - 73.251 dB (73.562 at tt, 73.826 at ss_cold)
+     - 73.243 dB (73.521 at tt, 73.673 at ss_cold)
      - ff_hot
      - array_tone bench, extracted
    * - Uncalibrated SFDR of the whole circuit, 17/128 fs over 128 samples, logic in co-simulation at its routed delays, CAL_EN low, nominal devices
      - at least 60 dB (own row)
-     - 73.126 dB (73.249 at tt, 73.240 at ff_hot)
+     - 72.672 dB (73.114 at tt, 73.298 at ff_hot)
      - ss_cold
      - tone bench, whole circuit, extracted
    * - Uncalibrated SFDR, model against extracted array, 17/128 fs over 128 samples
@@ -258,7 +258,7 @@ Every period of the whole circuit holds one track: the sample-and-hold's in the 
 
 The power-down row adds 1.15 times OpenSTA's leakage of the synthesised logic at ff_100C_1v95. The routed logic of the same CI run (flow bench) leaks 7.283 uA at ff_100C_1v95, 1.131 times the synthesised figure, so the row's allowance of 1.15 times covers the flow's latches, buffers and clock tree.
 
-Calibration corrects static errors only, so the calibrated spectrum keeps the harmonics of the switching's timing. The calibrated SFDR rows therefore come from the model with a rise and a fall charge for every line, measured by the charge deck at the same corner and seed on the array's own mismatch draws, and with each period of the record integrated exactly. The model also takes each period's track of the sample-and-hold or its dummies, C (V - V_cm) from each side, which is a gain. The drivers switch every line of 16 LSB or more within 6.193 ps (sigma) of the others and within 3.943 ps between the two directions at the worst seed, so against the charge-free figure of the same seed the charges lower the calibrated SFDR by at most 4.91 dB (66.43 against 71.34 dB at ss_cold seed 3) and raise it at some seeds by up to 3.36 dB (tt seed 10). The instants carry about 2 ps rms of numerical noise from the placement of the simulator's time points, which the spread figure includes.
+Calibration corrects static errors only, so the calibrated spectrum keeps the harmonics of the switching's timing. The calibrated SFDR rows therefore come from the model with a rise and a fall charge for every line, measured by the charge deck at the same corner and seed on the array's own mismatch draws, and with each period of the record integrated exactly. The model also takes each period's track of the sample-and-hold or its dummies, C (V - V_cm) from each side, which is a gain. The drivers switch every line of 16 LSB or more within 6.193 ps (sigma) of the others and within 3.954 ps between the two directions at the worst seed, so against the charge-free figure of the same seed the charges lower the calibrated SFDR by at most 4.91 dB (66.43 against 71.34 dB at ss_cold seed 3) and raise it at some seeds by up to 3.36 dB (tt seed 10). The instants carry about 2 ps rms of numerical noise from the placement of the simulator's time points, which the spread figure includes.
 
 The full-scale swing differs between corners because the loads are on-chip poly resistors. The string is the same poly and its current comes from the same bias, so the reference scales with the output and calibration is unaffected.
 
@@ -325,25 +325,25 @@ Calibration logic
      - Run
    * - Logic bench, every output and coefficient against the model at every period
      - 0 mismatches in 98888 periods, 3626 decisions
-     - CI run of 43b5a7a
+     - CI run of 9a409f9
    * - Unknown output bits after reset, RTL and synthesised netlist with the kit's cell models
      - 0
-     - reset test of ``logic/reset_test.py``, CI run of 43b5a7a
+     - reset test of ``logic/reset_test.py``, CI run of 9a409f9
    * - Routing violations, stock OpenROAD flow (sky130hd)
      - 0
-     - flow bench, CI run of 43b5a7a
+     - flow bench, CI run of 9a409f9
    * - Worst slack with a 5% derate, slow and fast Liberty
      - 0.000 ns slow (REF_A at ss_n40C_1v60, which must settle 1.25 ns before the next edge), 0.072 ns fast
-     - flow bench, CI run of 43b5a7a
+     - flow bench, CI run of 9a409f9
    * - Earliest change of T, F, REF_A and COMP_CLK after the CLK edge, fast corner
      - 2.752 ns, against the 1.5 ns the drivers need
-     - flow bench, CI run of 43b5a7a
+     - flow bench, CI run of 9a409f9
    * - Latest change of T and F after the CLK edge, slow corner
      - 4.482 ns, against the 5.0 ns the drivers need
-     - flow bench, CI run of 43b5a7a
+     - flow bench, CI run of 9a409f9
    * - Routed leakage at ff_100C_1v95
      - 7.283 uA, 1.131 times the synthesised 6.441 uA
-     - flow bench, CI run of 43b5a7a
+     - flow bench, CI run of 9a409f9
 
 Plots
 -----

@@ -326,6 +326,6 @@ The reference first stayed on the hold's bottom plates only until the start of t
 
 The DAC and dummy switches also opened 0.46 ns after the edge at tt, under a small NAND driving the 24 um top-plate switches and a NOR4 before the gate driver. The top-plate gate is now a strong AND-OR-invert and the switch drivers are 4 um, and both pairs open 0.31 to 0.32 ns after the edge at tt, before the drivers move the outputs.
 
-With the final circuit, in the clean-clone CI run of revision 43b5a7a, the tone bench reads 73.249, 73.126 and 73.240 dB at tt, ss_cold and ff_hot, against 73.562, 73.826 and 73.251 dB for the array alone, and the sense bench reads no wrong decision, with the smallest input at the strobe 286, 289 and 215 uV (239, 190 and 236 uV before). A second run of the tone bench on revision 9d995ec, for the datasheet's plot, read 58.693, 57.031 and 60.459 dB; the order of the extracted core's capacitors differs between extractions. On the sense bench the decision after a full-range tap change at ss_cold is shifted by +0.78 LSB after a change from tap 60 to 4 and -0.61 LSB after 4 to 60, which the model carries. The tone bench keeps trtol at 1: with xtrtol at 7 the first version with dummies read 66.805 dB at tt, with a floor of spurs near -67 dBc over many bins, in 796 CPU-seconds.
+With the final circuit, in the clean-clone CI run of revision 9a409f9, the tone bench reads 73.114, 72.672 and 73.298 dB at tt, ss_cold and ff_hot, against 73.521, 73.673 and 73.243 dB for the array alone (73.249, 73.126 and 73.240 against 73.562, 73.826 and 73.251 dB in the run of revision 43b5a7a, with another order of the extracted capacitors), and the sense bench reads no wrong decision, with the smallest input at the strobe 286, 289 and 215 uV (239, 190 and 236 uV before). A second run of the tone bench on revision 9d995ec, for the datasheet's plot, read 58.693, 57.031 and 60.459 dB; the order of the extracted core's capacitors differs between extractions. On the sense bench the decision after a full-range tap change at ss_cold is shifted by +0.78 LSB after a change from tap 60 to 4 and -0.61 LSB after 4 to 60, which the model carries. The tone bench keeps trtol at 1: with xtrtol at 7 the first version with dummies read 66.805 dB at tt, with a floor of spurs near -67 dBc over many bins, in 796 CPU-seconds.
 
 In the first clean-clone CI run with the new sample-and-hold (revision fad8a39), the sense block deck of the model bench at ss_cold, seed 49, logged "Dynamic gmin stepping failed" and then "True gmin stepping completed" for one operating point, and ``benches/model_blocks.py`` refused the run on the word "failed", so the rows inl_cal and converge had no value for that seed and the run ended in SIGNOFF FAIL. The period latches of the new sample-and-hold hold either state while CLK is high, which that operating point, with CLK and SAMPLE low, leaves open. A ``.nodeset`` on those latches did not change Newton's path. ngspice goes on only once one of its steppings completes, so the check now takes a failed gmin stepping that a completed stepping follows as a solved point, and refuses every other failure; run by hand on that seed, the bench finished with 0.2788 LSB of calibrated INL.

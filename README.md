@@ -24,7 +24,7 @@ Sylca is a 10-bit, 200 MS/s current-steering transmit DAC hard macro for the I/Q
 
 ## Results
 
-The figures below come from the clean-clone run of `bash .ci/run` on revision 43b5a7a (2026-12-22, 34.7 minutes on 8 cores, 182.4 CPU-minutes, exit 0 with SIGNOFF OPEN), which runs `signoff run` on `signoff/msb_core.toml` and `signoff/sylca.toml`, unless a row names another run. Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The MSB core is drawn, and every bench that holds it (array_step, wake, pd, power, top, loop, preset) simulates its extracted netlist, capacitance only. The other blocks are schematics with estimated wire loads. The model rows take their parameters from block simulations at the same corner and mismatch seed (`benches/model_blocks.py`), and the calibrated SFDR rows also take each line's current, rise and fall charge and switching instants from the charge deck at that corner and seed (`benches/agreement_charges.py`, run by `benches/model_sfdr.py`). The array's tone, the charge deck and the agreement drive T and F at the logic's routed output delay that the whole-circuit benches use (`benches/logic_delays.spice`): the latest change at ss_cold (4.482 ns after the CLK edge) and tt (3.409 ns), and the earliest at ff_hot (2.942 ns, where the latest is 3.119 ns). The datasheet, `doc/datasheet.rst`, gives every figure with its conditions and plots.
+The figures below come from the clean-clone run of `bash .ci/run` on revision 9a409f9 (2026-12-22, 42.7 minutes on 8 cores, 238.9 CPU-minutes, exit 0 with SIGNOFF OPEN), which runs `signoff run` on `signoff/msb_core.toml` and `signoff/sylca.toml`, unless a row names another run. Each transistor figure is the worst over the corners that its row names: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The MSB core is drawn, and every bench that holds it (array_step, wake, pd, power, top, loop, preset) simulates its extracted netlist, capacitance only. The other blocks are schematics with estimated wire loads. The model rows take their parameters from block simulations at the same corner and mismatch seed (`benches/model_blocks.py`), and the calibrated SFDR rows also take each line's current, rise and fall charge and switching instants from the charge deck at that corner and seed (`benches/agreement_charges.py`, run by `benches/model_sfdr.py`). The array's tone, the charge deck and the agreement drive T and F at the logic's routed output delay that the whole-circuit benches use (`benches/logic_delays.spice`): the latest change at ss_cold (4.482 ns after the CLK edge) and tt (3.409 ns), and the earliest at ff_hot (2.942 ns, where the latest is 3.119 ns). The datasheet, `doc/datasheet.rst`, gives every figure with its conditions and plots.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
@@ -54,14 +54,14 @@ The project's own rows hold these checks, each met in that run:
 | preset_sign | every coefficient preset to -8 and then +8 LSB, D = 64 and then 960 sampled with the opposite code in the other three periods, and every one of the 16 decisions has the right sign | preset, whole circuit with the logic, three corners |
 | sense_errors | eight full-range tap changes (taps 4 and 60) with the DAC 2 LSB above or below the reference, no wrong decision | sense, reference, S/H and comparator, three corners |
 | inl_cal_seeds | calibrated INL at most 1.0 LSB on each of two seeds at ss_cold (0.32 and 0.53 LSB), the short run that the fine section's planted fault aims at | model_seed |
-| array_sfdr | uncalibrated 17/128 fs SFDR over 128 samples of the array with the extracted core and nominal devices, at least 60 dB: 73.562, 73.826 and 73.251 dB at tt, ss_cold and ff_hot | array_tone, three corners |
-| tone_sfdr | uncalibrated 17/128 fs SFDR over 128 samples of the whole circuit, the logic in co-simulation at its routed delays with CAL_EN low, the sample-and-hold and comparator running, extracted core and nominal devices, at least 60 dB: 73.249, 73.126 and 73.240 dB at tt, ss_cold and ff_hot | tone, three corners |
+| array_sfdr | uncalibrated 17/128 fs SFDR over 128 samples of the array with the extracted core and nominal devices, at least 60 dB: 73.521, 73.673 and 73.243 dB at tt, ss_cold and ff_hot | array_tone, three corners |
+| tone_sfdr | uncalibrated 17/128 fs SFDR over 128 samples of the whole circuit, the logic in co-simulation at its routed delays with CAL_EN low, the sample-and-hold and comparator running, extracted core and nominal devices, at least 60 dB: 73.114, 72.672 and 73.298 dB at tt, ss_cold and ff_hot | tone, three corners |
 | timing_spread | spread (sigma) of the switching instants of the lines of 16 LSB or more (T0 to T14, F4 to F6), the worse of the two directions, at most 8 ps: worst 6.193 ps (ss_cold, seed 3) | model_sfdr's charge deck, 20 seeds at three corners |
-| timing_direction | mean instant of a line steered to OUTN less that of one steered to OUTP over the same lines, at most 5 ps: worst 3.943 ps (ss_cold, seed 19) | model_sfdr's charge deck, 20 seeds at three corners |
+| timing_direction | mean instant of a line steered to OUTN less that of one steered to OUTP over the same lines, at most 5 ps: worst 3.954 ps (ss_cold, seed 19) | model_sfdr's charge deck, 20 seeds at three corners |
 
 The planted faults are caught in the same run: VREFP and VREFN exchanged between the reference and the S/H (row sense_errors), one cell's OUTP and OUTN straps exchanged in the drawn core (LVS), bit 3 of the fine section built from sixteen units (row inl_cal_seeds, 9.75 and 10.58 LSB) and the update's sign reversed for level 11 (row logic_bench, 98849 periods of 98888 wrong). The core row comes from `signoff run signoff/msb_core.toml`, which also passes DRC in KLayout and Magic and LVS in netgen, and ends in SIGNOFF PASS. The open items are listed in `signoff/pending`, which `make check` prints. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (see `doc/crossings.rst`), and every block passes there.
 
-Note these weak points of this revision. The whole CI run is above the project's 180 CPU-minutes (next section), and the agreement of the model with the extracted array is not run in CI, because its nine array transients take about 175 CPU-minutes on the same machine (`signoff/pending`). The array tone's figure moves by about 0.3 dB with the order in which Magic lists the extracted core's capacitors, which changes from one extraction to the next. The fine unit's spread reads 0.73% at ss_cold against 0.75%, and the replica's 0.169% against 0.2%, close enough that other mismatch draws read 0.227% once (`doc/design_notes.rst`). REF_A settles 3.743 ns after the CLK edge at ss_n40C_1v60 against its 3.75 ns bound, which leaves the slow slack at 0.000 ns. The switching instants carry about 2 ps rms of numerical noise from the placement of the simulator's time points, and the timing rows read it as spread. After a full-range tap change at ss_cold a decision is still shifted by about +0.78 or -0.61 LSB at the DAC output, depending on the direction of the change (sense bench), and the model carries that shift. The calibrated INL is above the uncalibrated INL on most seeds (datasheet, calibration). The sense bench drives REF_A, SAMPLE and COMP_CLK 1.5 ns after the edge, not at the routed delays, which only the whole-circuit benches use. Every period of the whole circuit holds a track of the sample-and-hold or of its dummies, which the outputs recover from within the period: the whole circuit settles a full-scale step to 0.5 LSB in 3.679 ns at ss_cold (top bench, within the step's period; 2.408 ns at tt) against 1.244 ns for the array alone, and the top bench, which reads the last 1.5 ns of each period, reads 0.1408 LSB of ramp INL at ss_cold, against 0.0323 LSB with the earlier sample-and-hold (`signoff sim` of revision 9d995ec). The whole-circuit tone took 846 to 1030 seconds a corner by ngspice's count, the costliest bench of CI, and at tt and ss_cold it is above the project's bound of 15 CPU-minutes for one run.
+Note these weak points of this revision. The whole CI run is above the project's 180 CPU-minutes (next section), and the agreement of the model with the extracted array is not run in CI, because its nine array transients take about 175 CPU-minutes on the same machine (`signoff/pending`). The tone figures move by up to about 0.5 dB with the order in which Magic lists the extracted core's capacitors, which changes from one extraction to the next: at ss_cold the array alone read 73.826 and 73.673 dB and the whole circuit 73.126 and 72.672 dB in the clean-clone runs of revisions 43b5a7a and 9a409f9, which hold the same circuits and benches. The fine unit's spread reads 0.73% at ss_cold against 0.75%, and the replica's 0.169% against 0.2%, close enough that other mismatch draws read 0.227% once (`doc/design_notes.rst`). REF_A settles 3.743 ns after the CLK edge at ss_n40C_1v60 against its 3.75 ns bound, which leaves the slow slack at 0.000 ns. The switching instants carry about 2 ps rms of numerical noise from the placement of the simulator's time points, and the timing rows read it as spread. After a full-range tap change at ss_cold a decision is still shifted by about +0.78 or -0.61 LSB at the DAC output, depending on the direction of the change (sense bench), and the model carries that shift. The calibrated INL is above the uncalibrated INL on most seeds (datasheet, calibration). The sense bench drives REF_A, SAMPLE and COMP_CLK 1.5 ns after the edge, not at the routed delays, which only the whole-circuit benches use. Every period of the whole circuit holds a track of the sample-and-hold or of its dummies, which the outputs recover from within the period: the whole circuit settles a full-scale step to 0.5 LSB in 3.679 ns at ss_cold (top bench, within the step's period; 2.408 ns at tt) against 1.244 ns for the array alone, and the top bench, which reads the last 1.5 ns of each period, reads 0.1408 LSB of ramp INL at ss_cold, against 0.0323 LSB with the earlier sample-and-hold (`signoff sim` of revision 9d995ec). The whole-circuit tone took 959 to 1198 seconds a corner by ngspice's count, the costliest bench of CI, and at tt and ss_cold it is above the project's bound of 15 CPU-minutes for one run.
 
 ## Matching and correction range
 
@@ -140,7 +140,7 @@ Run the tests, which build everything from source (logic, stimuli, the drawn cor
 make check
 ```
 
-`.ci/run` calls `make check` and prints the CPU time of every process it waited for. The last clean-clone run, of revision 43b5a7a with an empty HOME on an 8-core machine of this kind, took 182.4 CPU-minutes and 34.7 minutes, and it includes the logic's stock flow. That is above the project's 180 CPU-minutes, and on a 2-core machine as fast it would take about 91 minutes of CI's 120. By ngspice's own count of each run, the whole-circuit tone took 944, 1030 and 846 seconds at tt, ss_cold and ff_hot, so at tt and ss_cold one run is above the project's 15 CPU-minutes; the array_tone bench took 398 to 448 CPU-seconds a corner, the loop bench 393 to 435 seconds, the top bench 257 to 292, the wake bench 248 to 272, the preset bench 126 to 143, the 60 model_sfdr runs 17.9 CPU-minutes together (16 to 22 CPU-seconds each, 10 to 17 of them in the charge deck) and the 200 model runs 18.1 (5 to 7 each). The run of revision e76658b on the same machine a day earlier, without the tone bench, took 224.9 CPU-minutes, with the array_tone bench at 653 to 725 CPU-seconds a corner, and the clean-clone run of revision fad8a39, with the same benches as the last, took about twice as long for each bench on the same machine, so these totals compare only roughly. The agreement bench is not in it, because its nine runs took about 175 CPU-minutes together, run beside each other on the same machine.
+`.ci/run` calls `make check` and prints the CPU time of every process it waited for. The last clean-clone run, of revision 9a409f9 with an empty HOME on an 8-core machine of this kind, took 238.9 CPU-minutes and 42.7 minutes, and it includes the logic's stock flow. That is above the project's 180 CPU-minutes, and on a 2-core machine as fast it would take about 120 minutes, CI's whole limit. By ngspice's own count of each run, the whole-circuit tone took 1083, 1198 and 959 seconds at tt, ss_cold and ff_hot, so at tt and ss_cold one run is above the project's 15 CPU-minutes, and its three corners add about 54 CPU-minutes to the run; the array_tone bench took 521 to 561 CPU-seconds a corner, the loop bench 555 to 597 seconds, the top bench 326 to 372, the wake bench 297 to 311, the preset bench 169 to 205, the 60 model_sfdr runs 26.1 CPU-minutes together (22 to 35 CPU-seconds each, 14 to 24 of them in the charge deck) and the 200 model runs 20.8 (5 to 11 each). The run of revision 43b5a7a on the same machine earlier that day, with the same circuits and benches, took 182.4 CPU-minutes, with the tone at 846 to 1030 seconds a corner, and the run of revision e76658b a day earlier, without the tone bench, took 224.9, with the array_tone bench at 653 to 725 CPU-seconds a corner, so the machine's speed varies and these totals compare only roughly. The agreement bench is not in it, because its nine runs took about 175 CPU-minutes together, run beside each other on the same machine.
 
 While you design, run one bench at one corner, for example `signoff sim signoff/sylca.toml array_step --corner tt`. `make layout` writes the drawn core to `build/gds/msb_core.gds` and its extracted netlist to `build/layout/msb_core.spice`. `make crossings` runs each block's shortest bench at six crossings of the ranges, outside CI, and writes `build/crossings/table.md` (about 60 CPU-minutes). `make agreement` runs the agreement bench, three seeds at each corner, outside CI (18 to 21 CPU-minutes a run on the machine of the last CI run), into `build/agreement/`. Two developer decks stay outside the sign-off configuration, because no row reads them: `benches/sense_chain.sp` (reference, S/H and comparator at grid codes) and `benches/logic_smoke.sp` (the logic in co-simulation). `make -C logic check` runs the logic's own Icarus testbench, which pytest also runs.
 
