@@ -254,7 +254,7 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - ss_cold to ff_hot
      - .noise of the preamplifier plus kT/C of the hold capacitors
 
-Every period of the whole circuit holds one track: the sample-and-hold's in the sampled period and its dummies' in the other three. Each track connects 200 fF a side, shorted beforehand to its pair's common mode, to OUTP and OUTN, which give up C (V - V_cm), about 0.2% of their level, and return within the period. In the period means, and so in the spectrum, that is a gain, and the whole circuit's tone matches the array's. The level at the end of a period comes later than in the array alone, as the settling rows show, and the top bench, which reads each ramp level over the last 1.5 ns of its period, reads 0.1408 LSB of INL at ss_cold (0.0174 at tt, the ramp INL row's corner). On the sense bench the smallest input at the strobe after a full-range tap change is 286, 289 and 215 uV at tt, ss_cold and ff_hot, with the DAC 2 LSB from the reference.
+Every period of the whole circuit holds one track: the sample-and-hold's in the sampled period and its dummies' in the other three. Each track connects 200 fF a side, shorted beforehand to its pair's common mode, to OUTP and OUTN, which give up C (V - V_cm), about 0.2% of their level, and return within the period. In the period means, and so in the spectrum, that is a gain, and the whole circuit's tone reads 0.41 and 1.00 dB below the array's at tt and ss_cold and 0.06 dB above it at ff_hot, in the same run. The level at the end of a period comes later than in the array alone, as the settling rows show, and the top bench, which reads each ramp level over the last 1.5 ns of its period, reads 0.1408 LSB of INL at ss_cold (0.0174 at tt, the ramp INL row's corner). On the sense bench the smallest input at the strobe after a full-range tap change is 286, 289 and 215 uV at tt, ss_cold and ff_hot, with the DAC 2 LSB from the reference.
 
 The power-down row adds 1.15 times OpenSTA's leakage of the synthesised logic at ff_100C_1v95. The routed logic of the same CI run (flow bench) leaks 7.283 uA at ff_100C_1v95, 1.131 times the synthesised figure, so the row's allowance of 1.15 times covers the flow's latches, buffers and clock tree.
 
