@@ -54,7 +54,7 @@ Pins
      - digital
      - input
      - 0 to VDDD
-     - Sample clock, 200 MHz; hold it low in power-down
+     - Sample clock, 200 MHz, which needs edges of 50 ps or faster: the SFDR figures were read with 50 ps edges and hold only for such a clock; hold it low in power-down
    * - D[9:0]
      - digital
      - input
@@ -167,22 +167,22 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - at least 60 dB
      - 65.59 dB (70.50 dB without the charges)
      - ss_cold, seed 1
-     - model with the charge deck, 20 seeds a corner
+     - model with the charge deck, T and F at the routed delay, 20 seeds a corner
    * - Calibrated SFDR, 57/128 fs, with the charges (stretch)
      - at least 55 dB
      - 64.39 dB
      - ss_cold, seed 8
-     - model with the charge deck, 20 seeds a corner
+     - model with the charge deck, T and F at the routed delay, 20 seeds a corner
    * - Spread (sigma) of the switching instants, lines of 16 LSB or more, worse direction
      - at most 8 ps (own row)
      - 6.193 ps
      - ss_cold, seed 3
-     - charge deck, 20 seeds a corner
+     - charge deck, T and F at the routed delay, 20 seeds a corner
    * - Mean instant steered to OUTN less steered to OUTP, the same lines
      - at most 5 ps (own row)
      - 3.954 ps
      - ss_cold, seed 19
-     - charge deck, 20 seeds a corner
+     - charge deck, T and F at the routed delay, 20 seeds a corner
    * - Decisions until every coefficient stays within 0.25 LSB of final
      - at most 65536
      - 37572
@@ -193,7 +193,7 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - 38428
      - ss_cold, seed 60
      - model, 200 seeds
-   * - Uncalibrated SFDR of the array, 17/128 fs over 128 samples, nominal devices
+   * - Uncalibrated SFDR of the array, 17/128 fs over 128 samples, nominal devices, T and F at the routed delay
      - at least 60 dB (own row)
      - 73.243 dB (73.521 at tt, 73.673 at ss_cold)
      - ff_hot
@@ -205,7 +205,7 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - tone bench, whole circuit, extracted
    * - Uncalibrated SFDR, model against extracted array, 17/128 fs over 128 samples
      - at most 3 dB apart
-     - 0.03 to 2.45 dB apart over three seeds a corner (array 65.10 to 73.51 dB), run outside CI because the nine runs take about 175 CPU-minutes (``make agreement`` on revision 9094b02, 1100 to 1284 CPU-seconds a run with nine side by side)
+     - 0.03 to 2.45 dB apart over three seeds a corner with T and F at the routed delay (array 65.10 to 73.51 dB), run outside CI because the nine runs take about 175 CPU-minutes (``make agreement`` on revision 9094b02, 1100 to 1284 CPU-seconds a run with nine side by side)
      -
      - extracted array and model
    * - Ramp INL, 128 points in steps of 8 codes, logic in the loop

@@ -29,10 +29,10 @@ The figures below come from the clean-clone run of `bash .ci/run` on revision 9a
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
 | Calibrated INL at most 1.0 LSB | 95% of 200 seeds | 100% (worst 0.88 LSB) | ss_cold | model |
-| Calibrated SFDR, 17/128 fs, with every line's rise and fall charge | at least 60 dB | 65.59 dB (70.50 dB without the charges) | ss_cold, seed 1 | model with the charge deck, 20 seeds a corner |
-| Calibrated SFDR, 57/128 fs, with the charges (stretch) | at least 55 dB | 64.39 dB | ss_cold, seed 8 | model with the charge deck, 20 seeds a corner |
+| Calibrated SFDR, 17/128 fs, with every line's rise and fall charge | at least 60 dB | 65.59 dB (70.50 dB without the charges) | ss_cold, seed 1 | model with the charge deck, T and F at the routed delay, 20 seeds a corner |
+| Calibrated SFDR, 57/128 fs, with the charges (stretch) | at least 55 dB | 64.39 dB | ss_cold, seed 8 | model with the charge deck, T and F at the routed delay, 20 seeds a corner |
 | Coefficients within 0.25 LSB of final | at most 65536 decisions | 37572 | ss_cold, seed 165 | model, 200 seeds |
-| Uncalibrated SFDR, model against extracted array | at most 3 dB | met outside CI, 0.03 to 2.45 dB apart over three seeds a corner (array 65.10 to 73.51 dB), and open in CI because the nine runs take about 175 CPU-minutes (`make agreement` on revision 9094b02, 1100 to 1284 CPU-seconds a run with nine side by side) | | extracted array and model |
+| Uncalibrated SFDR, model against extracted array | at most 3 dB | met outside CI with T and F at the routed delay, 0.03 to 2.45 dB apart over three seeds a corner (array 65.10 to 73.51 dB), and open in CI because the nine runs take about 175 CPU-minutes (`make agreement` on revision 9094b02, 1100 to 1284 CPU-seconds a run with nine side by side) | | extracted array and model |
 | Ramp INL, whole circuit with the logic in the loop | at most 1.0 LSB | 0.0174 LSB | tt | transistors, extracted core |
 | Ramp DNL of an 8-code step, whole circuit | at most 1.0 LSB | 0.1219 LSB (from 0.0189) | all three | transistors, extracted core |
 | Full-scale step settling to 0.5 LSB, array | at most 4 ns | 1.244 ns (from 0.835) | all three | transistors, extracted core |
@@ -54,10 +54,10 @@ The project's own rows hold these checks, each met in that run:
 | preset_sign | every coefficient preset to -8 and then +8 LSB, D = 64 and then 960 sampled with the opposite code in the other three periods, and every one of the 16 decisions has the right sign | preset, whole circuit with the logic, three corners |
 | sense_errors | eight full-range tap changes (taps 4 and 60) with the DAC 2 LSB above or below the reference, no wrong decision | sense, reference, S/H and comparator, three corners |
 | inl_cal_seeds | calibrated INL at most 1.0 LSB on each of two seeds at ss_cold (0.32 and 0.53 LSB), the short run that the fine section's planted fault aims at | model_seed |
-| array_sfdr | uncalibrated 17/128 fs SFDR over 128 samples of the array with the extracted core and nominal devices, at least 60 dB: 73.521, 73.673 and 73.243 dB at tt, ss_cold and ff_hot | array_tone, three corners |
+| array_sfdr | uncalibrated 17/128 fs SFDR over 128 samples of the array with the extracted core, nominal devices and T and F at the routed delay, at least 60 dB: 73.521, 73.673 and 73.243 dB at tt, ss_cold and ff_hot | array_tone, three corners |
 | tone_sfdr | uncalibrated 17/128 fs SFDR over 128 samples of the whole circuit, the logic in co-simulation at its routed delays with CAL_EN low, the sample-and-hold and comparator running, extracted core and nominal devices, at least 60 dB: 73.114, 72.672 and 73.298 dB at tt, ss_cold and ff_hot | tone, three corners |
-| timing_spread | spread (sigma) of the switching instants of the lines of 16 LSB or more (T0 to T14, F4 to F6), the worse of the two directions, at most 8 ps: worst 6.193 ps (ss_cold, seed 3) | model_sfdr's charge deck, 20 seeds at three corners |
-| timing_direction | mean instant of a line steered to OUTN less that of one steered to OUTP over the same lines, at most 5 ps: worst 3.954 ps (ss_cold, seed 19) | model_sfdr's charge deck, 20 seeds at three corners |
+| timing_spread | spread (sigma) of the switching instants of the lines of 16 LSB or more (T0 to T14, F4 to F6), the worse of the two directions, at most 8 ps: worst 6.193 ps (ss_cold, seed 3) | model_sfdr's charge deck, T and F at the routed delay, 20 seeds at three corners |
+| timing_direction | mean instant of a line steered to OUTN less that of one steered to OUTP over the same lines, at most 5 ps: worst 3.954 ps (ss_cold, seed 19) | model_sfdr's charge deck, T and F at the routed delay, 20 seeds at three corners |
 
 The planted faults are caught in the same run: VREFP and VREFN exchanged between the reference and the S/H (row sense_errors), one cell's OUTP and OUTN straps exchanged in the drawn core (LVS), bit 3 of the fine section built from sixteen units (row inl_cal_seeds, 9.75 and 10.58 LSB) and the update's sign reversed for level 11 (row logic_bench, 98849 periods of 98888 wrong). The core row comes from `signoff run signoff/msb_core.toml`, which also passes DRC in KLayout and Magic and LVS in netgen, and ends in SIGNOFF PASS. The open items are listed in `signoff/pending`, which `make check` prints. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (see `doc/crossings.rst`), and every block passes there.
 
@@ -93,7 +93,7 @@ The worst corner is ff_hot, where the S/H gain is lowest and the offset largest.
 |---|---|---|
 | VDDA, VSSA | supply | 1.8 V analog supply for the cells, loads, drivers, bias, reference, S/H and comparator |
 | VDDD, VSSD | supply | 1.8 V logic supply |
-| CLK | input | 200 MHz sample clock; hold it low in power-down |
+| CLK | input | 200 MHz sample clock, which needs edges of 50 ps or faster: the SFDR figures were read with 50 ps edges and hold only for such a clock; hold it low in power-down |
 | D[9:0] | input | offset-binary code, registered on the rising edge of CLK |
 | RST_N | input | asynchronous reset, active low; clears every coefficient |
 | PD | input | power-down, active high, asynchronous |
