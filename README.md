@@ -140,7 +140,7 @@ Run the tests, which build everything from source (logic, stimuli, the drawn cor
 make check
 ```
 
-`.ci/run` calls `make check` and prints the CPU time of every process it waited for. The last clean-clone run, of revision 9a409f9 with an empty HOME on an 8-core machine of this kind, took 238.9 CPU-minutes and 42.7 minutes, and it includes the logic's stock flow. That is above the project's 180 CPU-minutes, and on a 2-core machine as fast it would take about 120 minutes, CI's whole limit. By ngspice's own count of each run, the whole-circuit tone took 1083, 1198 and 959 seconds at tt, ss_cold and ff_hot, so at tt and ss_cold one run is above the project's 15 CPU-minutes, and its three corners add about 54 CPU-minutes to the run; the array_tone bench took 521 to 561 CPU-seconds a corner, the loop bench 555 to 597 seconds, the top bench 326 to 372, the wake bench 297 to 311, the preset bench 169 to 205, the 60 model_sfdr runs 26.1 CPU-minutes together (22 to 35 CPU-seconds each, 14 to 24 of them in the charge deck) and the 200 model runs 20.8 (5 to 11 each). The run of revision 43b5a7a on the same machine earlier that day, with the same circuits and benches, took 182.4 CPU-minutes, with the tone at 846 to 1030 seconds a corner, and the run of revision e76658b a day earlier, without the tone bench, took 224.9, with the array_tone bench at 653 to 725 CPU-seconds a corner, so the machine's speed varies and these totals compare only roughly. The agreement bench is not in it, because its nine runs took about 175 CPU-minutes together, run beside each other on the same machine. The latest clean-clone run, of revision 13f8a67, which changes only documents after 9a409f9, took 208.0 CPU-minutes and 38.6 minutes on the same machine and exited 0 with the same open item; the whole-circuit tone took 1018, 1172 and 924 seconds at tt, ss_cold and ff_hot and read 73.272, 72.675 and 73.206 dB, and the array alone 73.326, 73.819 and 73.319 dB, within the spread of the capacitor order.
+`.ci/run` calls `make check` and prints the CPU time of every process it waited for. The clean-clone run of revision 9a409f9 that gave the figures above, with an empty HOME on an 8-core machine of this kind, took 238.9 CPU-minutes and 42.7 minutes, and it includes the logic's stock flow. That is above the project's 180 CPU-minutes, and on a 2-core machine as fast it would take about 120 minutes, CI's whole limit. By ngspice's own count of each run, the whole-circuit tone took 1083, 1198 and 959 seconds at tt, ss_cold and ff_hot, so at tt and ss_cold one run is above the project's 15 CPU-minutes, and its three corners add about 54 CPU-minutes to the run; the array_tone bench took 521 to 561 CPU-seconds a corner, the loop bench 555 to 597 seconds, the top bench 326 to 372, the wake bench 297 to 311, the preset bench 169 to 205, the 60 model_sfdr runs 26.1 CPU-minutes together (22 to 35 CPU-seconds each, 14 to 24 of them in the charge deck) and the 200 model runs 20.8 (5 to 11 each). The run of revision 43b5a7a on the same machine earlier that day, with the same circuits and benches, took 182.4 CPU-minutes, with the tone at 846 to 1030 seconds a corner, and the run of revision e76658b a day earlier, without the tone bench, took 224.9, with the array_tone bench at 653 to 725 CPU-seconds a corner, so the machine's speed varies and these totals compare only roughly. The agreement bench is not in it, because its nine runs took about 175 CPU-minutes together, run beside each other on the same machine. The latest clean-clone run, of revision 13f8a67, which changes only documents after 9a409f9, took 208.0 CPU-minutes and 38.6 minutes on the same machine and exited 0 with the same open item; the whole-circuit tone took 1018, 1172 and 924 seconds at tt, ss_cold and ff_hot and read 73.272, 72.675 and 73.206 dB, and the array alone 73.326, 73.819 and 73.319 dB, within the spread of the capacitor order.
 
 While you design, run one bench at one corner, for example `signoff sim signoff/sylca.toml array_step --corner tt`. `make layout` writes the drawn core to `build/gds/msb_core.gds` and its extracted netlist to `build/layout/msb_core.spice`. `make crossings` runs each block's shortest bench at six crossings of the ranges, outside CI, and writes `build/crossings/table.md` (about 60 CPU-minutes). `make agreement` runs the agreement bench, three seeds at each corner, outside CI (18 to 21 CPU-minutes a run on the machine of the last CI run), into `build/agreement/`. Two developer decks stay outside the sign-off configuration, because no row reads them: `benches/sense_chain.sp` (reference, S/H and comparator at grid codes) and `benches/logic_smoke.sp` (the logic in co-simulation). `make -C logic check` runs the logic's own Icarus testbench, which pytest also runs.
 
