@@ -7,6 +7,15 @@
 * Routed output delays of the logic
 .include $ROOT/benches/logic_delays.spice
 
+* Output stage of the flow's output cells
+* Each pin is driven by a copy of its cell's last inverter, so the pins have the cells' own
+* drive at every corner (mult 1 for sky130_fd_sc_hd__dlrtn_1, 2 for SAMPLE's dfrtp_2, 4 for
+* REF_A's dlrtn_4).
+.subckt logic_output_inverter A Y VPWR VGND mult=1
+XP Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m={mult} as=0.29 ad=0.29 ps=2.58 pd=2.58
+XN Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m={mult} as=0.19 ad=0.19 ps=1.88 pd=1.88
+.ends logic_output_inverter
+
 .subckt cal_logic_cosim CLK RST_N PD CAL_EN DEC D0 D1 D2 D3 D4 D5 D6 D7 D8 D9
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 F0 F1 F2 F3 F4 F5 F6
 + SAMPLE COMP_CLK A0 A1 A2 A3 A4 A5 PRESET PRESET_SIGN VDDD VSSD
@@ -28,8 +37,9 @@ Alogic [preset_sign_in preset_in d9_in d8_in d7_in d6_in d5_in d4_in d3_in d2_in
 .model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sylca_cosim.vvp"] delay=10p
 
 * Delay the outputs to their routed times
-* Without these stages the outputs crossed half the swing at the pins 1.545 ns after
-* CLK did (10 fF load), so each stage adds the rest.
+* Without these stages and with an ideal pin, the outputs crossed half the swing 1.545 ns
+* after CLK did. The output inverters add their own lag, which benches/cosim_delay.sp
+* measured at each corner into 10 fF, so each stage adds the rest.
 Adelay_t0 t0_out t0_late output_stage
 Adelay_t1 t1_out t1_late output_stage
 Adelay_t2 t2_out t2_late output_stage
@@ -59,20 +69,30 @@ Adelay_a2 a2_out a2_late address_stage
 Adelay_a3 a3_out a3_late address_stage
 Adelay_a4 a4_out a4_late address_stage
 Adelay_a5 a5_out a5_late address_stage
-.model output_stage d_buffer rise_delay={logic_output_delay - 1.545n} fall_delay={logic_output_delay - 1.545n} input_load=1f
-.model address_stage d_buffer rise_delay={logic_address_delay - 1.545n} fall_delay={logic_address_delay - 1.545n} input_load=1f
-.model strobe_stage d_buffer rise_delay={logic_strobe_delay - 1.545n} fall_delay={logic_strobe_delay - 1.545n} input_load=1f
+.param pin_rise_lag = {vddd < 1.71 ? 186p : vddd > 1.89 ? 85p : 105p}
+.param pin_fall_lag = {vddd < 1.71 ? 66p : vddd > 1.89 ? 42p : 53p}
+.model output_stage d_inverter rise_delay={logic_output_delay - 1.545n - pin_fall_lag}
++ fall_delay={logic_output_delay - 1.545n - pin_rise_lag} input_load=1f
+.model address_stage d_inverter rise_delay={logic_address_delay - 1.545n - pin_fall_lag}
++ fall_delay={logic_address_delay - 1.545n - pin_rise_lag} input_load=1f
+.model strobe_stage d_inverter rise_delay={logic_strobe_delay - 1.545n - pin_fall_lag}
++ fall_delay={logic_strobe_delay - 1.545n - pin_rise_lag} input_load=1f
 
 * Register SAMPLE on CLK
-* The stage stands for SAMPLE's flop. Its delay leaves out the 61 ps that the
-* input bridge and half the output bridge's edge add.
+* The stage stands for SAMPLE's flop. Its delay leaves out the 61 ps that the input
+* bridge and half the output bridge's edge add, and the lag of SAMPLE's output inverter.
+* The inverted output rises late by the difference of the inverter's lags, so that the
+* pin falls on time.
 Areset_invert rst_n_in reset_high reset_invert
 .model reset_invert d_inverter rise_delay=1p fall_delay=1p input_load=1f
-Asample sample_next_out clk_in NULL reset_high sample_late NULL sample_flop
-.model sample_flop d_dff clk_delay={logic_sample_delay - 61p} set_delay=1p reset_delay={logic_sample_delay - 61p}
-+ ic=0 data_load=1f clk_load=1f set_load=1f reset_load=1f rise_delay=1p fall_delay=1p
+Asample sample_next_out clk_in NULL reset_high NULL sample_late sample_flop
+.param sample_rise_lag = {vddd < 1.71 ? 187p : vddd > 1.89 ? 86p : 107p}
+.param sample_fall_lag = {vddd < 1.71 ? 77p : vddd > 1.89 ? 53p : 64p}
+.model sample_flop d_dff clk_delay={logic_sample_delay - 61p - sample_rise_lag} set_delay=1p
++ reset_delay={logic_sample_delay - 61p - sample_rise_lag} ic=0 data_load=1f clk_load=1f set_load=1f
++ reset_load=1f rise_delay={1p + sample_rise_lag - sample_fall_lag} fall_delay=1p
 
-* Drive the outputs with the cells' edges and source resistance
+* Drive the pins through the output cells' last inverters
 Aoutputs [t0_late t1_late t2_late t3_late t4_late t5_late t6_late t7_late t8_late t9_late t10_late t11_late t12_late t13_late t14_late
 + f0_late f1_late f2_late f3_late f4_late f5_late f6_late sample_late comp_clk_late a0_late a1_late a2_late a3_late a4_late a5_late]
 + [t0_drive t1_drive t2_drive t3_drive t4_drive t5_drive t6_drive t7_drive t8_drive t9_drive
@@ -81,36 +101,36 @@ Aoutputs [t0_late t1_late t2_late t3_late t4_late t5_late t6_late t7_late t8_lat
 + logic_output
 .model logic_output dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
 
-Rt0 t0_drive T0 1k
-Rt1 t1_drive T1 1k
-Rt2 t2_drive T2 1k
-Rt3 t3_drive T3 1k
-Rt4 t4_drive T4 1k
-Rt5 t5_drive T5 1k
-Rt6 t6_drive T6 1k
-Rt7 t7_drive T7 1k
-Rt8 t8_drive T8 1k
-Rt9 t9_drive T9 1k
-Rt10 t10_drive T10 1k
-Rt11 t11_drive T11 1k
-Rt12 t12_drive T12 1k
-Rt13 t13_drive T13 1k
-Rt14 t14_drive T14 1k
-Rf0 f0_drive F0 1k
-Rf1 f1_drive F1 1k
-Rf2 f2_drive F2 1k
-Rf3 f3_drive F3 1k
-Rf4 f4_drive F4 1k
-Rf5 f5_drive F5 1k
-Rf6 f6_drive F6 1k
-Rsample sample_drive SAMPLE 1k
-Rcomp_clk comp_clk_drive COMP_CLK 1k
-Ra0 a0_drive A0 1k
-Ra1 a1_drive A1 1k
-Ra2 a2_drive A2 1k
-Ra3 a3_drive A3 1k
-Ra4 a4_drive A4 1k
-Ra5 a5_drive A5 1k
+Xout_t0 t0_drive T0 VDDD VSSD logic_output_inverter
+Xout_t1 t1_drive T1 VDDD VSSD logic_output_inverter
+Xout_t2 t2_drive T2 VDDD VSSD logic_output_inverter
+Xout_t3 t3_drive T3 VDDD VSSD logic_output_inverter
+Xout_t4 t4_drive T4 VDDD VSSD logic_output_inverter
+Xout_t5 t5_drive T5 VDDD VSSD logic_output_inverter
+Xout_t6 t6_drive T6 VDDD VSSD logic_output_inverter
+Xout_t7 t7_drive T7 VDDD VSSD logic_output_inverter
+Xout_t8 t8_drive T8 VDDD VSSD logic_output_inverter
+Xout_t9 t9_drive T9 VDDD VSSD logic_output_inverter
+Xout_t10 t10_drive T10 VDDD VSSD logic_output_inverter
+Xout_t11 t11_drive T11 VDDD VSSD logic_output_inverter
+Xout_t12 t12_drive T12 VDDD VSSD logic_output_inverter
+Xout_t13 t13_drive T13 VDDD VSSD logic_output_inverter
+Xout_t14 t14_drive T14 VDDD VSSD logic_output_inverter
+Xout_f0 f0_drive F0 VDDD VSSD logic_output_inverter
+Xout_f1 f1_drive F1 VDDD VSSD logic_output_inverter
+Xout_f2 f2_drive F2 VDDD VSSD logic_output_inverter
+Xout_f3 f3_drive F3 VDDD VSSD logic_output_inverter
+Xout_f4 f4_drive F4 VDDD VSSD logic_output_inverter
+Xout_f5 f5_drive F5 VDDD VSSD logic_output_inverter
+Xout_f6 f6_drive F6 VDDD VSSD logic_output_inverter
+Xout_sample sample_drive SAMPLE VDDD VSSD logic_output_inverter mult=2
+Xout_comp_clk comp_clk_drive COMP_CLK VDDD VSSD logic_output_inverter
+Xout_a0 a0_drive A0 VDDD VSSD logic_output_inverter mult=4
+Xout_a1 a1_drive A1 VDDD VSSD logic_output_inverter mult=4
+Xout_a2 a2_drive A2 VDDD VSSD logic_output_inverter mult=4
+Xout_a3 a3_drive A3 VDDD VSSD logic_output_inverter mult=4
+Xout_a4 a4_drive A4 VDDD VSSD logic_output_inverter mult=4
+Xout_a5 a5_drive A5 VDDD VSSD logic_output_inverter mult=4
 
 * Break the analog step every 100 ps for 500 ps after COMP_CLK rises
 * The whole-circuit decks loosen the truncation limit, and with no breakpoints the

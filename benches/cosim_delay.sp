@@ -15,9 +15,9 @@ Rdec DEC 0 50
 Rpreset PRESET 0 50
 Rsign PRESET_SIGN 0 50
 
-* Code 512, then 1023 from 50 ns
-Vlow low_source 0 pwl(0 0 50n 0 50.05n {vddd})
-Vhigh high_source 0 {vddd}
+* Code 512, then 1023 from 50 ns and 0 from 75 ns
+Vlow low_source 0 pwl(0 0 50n 0 50.05n {vddd} 75n {vddd} 75.05n 0)
+Vhigh high_source 0 pwl(0 {vddd} 75n {vddd} 75.05n 0)
 Rd0 low_source D0 50
 Rd1 low_source D1 50
 Rd2 low_source D2 50
@@ -55,28 +55,39 @@ tran 10p 100n
 meas tran supply find v(vddd) at=50n
 let half = supply / 2
 
-* Time T14 and F0 from the edge at 62.5 ns, which shows code 1023
+* Time T14 and F0 from the edge at 62.5 ns, which shows code 1023, and the one at 87.5 ns,
+* which shows code 0
 meas tran clock_edge when v(clk)=half rise=13
+meas tran clock_edge_low when v(clk)=half rise=18
 meas tran t14_rise when v(t14)=half rise=1
 meas tran f0_rise when v(f0)=half rise=1
+meas tran t14_fall when v(t14)=half fall=1
+meas tran f0_fall when v(f0)=half fall=1
 let t14_ns = (t14_rise - clock_edge) * 1e9
 let f0_ns = (f0_rise - clock_edge) * 1e9
+let t14_fall_ns = (t14_fall - clock_edge_low) * 1e9
+let f0_fall_ns = (f0_fall - clock_edge_low) * 1e9
 
 * Time SAMPLE's edges and the rises of COMP_CLK and A5 from the edges before them
 * The source's edges cross half the swing 25 ps after 2.5 ns and every 5 ns after.
 meas tran sample_rise when v(sample)=half rise=1
 meas tran sample_fall when v(sample)=half fall=1
 meas tran comp_rise when v(comp_clk)=half rise=1
+meas tran comp_fall when v(comp_clk)=half fall=1
 meas tran a5_rise when v(a5)=half rise=1
 let sample_rise_ns = (sample_rise - floor((sample_rise - 2.5n) / 5n) * 5n - 2.525n) * 1e9
 let sample_fall_ns = (sample_fall - floor((sample_fall - 2.5n) / 5n) * 5n - 2.525n) * 1e9
 let comp_ns = (comp_rise - floor((comp_rise - 2.5n) / 5n) * 5n - 2.525n) * 1e9
+let comp_fall_ns = (comp_fall - floor((comp_fall - 2.5n) / 5n) * 5n - 2.525n) * 1e9
 let a5_ns = (a5_rise - floor((a5_rise - 2.5n) / 5n) * 5n - 2.525n) * 1e9
 
 echo "cosim_delay: transient done"
 echo "t14_delay_ns = $&t14_ns"
 echo "f0_delay_ns = $&f0_ns"
+echo "t14_fall_delay_ns = $&t14_fall_ns"
+echo "f0_fall_delay_ns = $&f0_fall_ns"
 echo "comp_clk_delay_ns = $&comp_ns"
+echo "comp_clk_fall_delay_ns = $&comp_fall_ns"
 echo "a5_delay_ns = $&a5_ns"
 echo "sample_rise_delay_ns = $&sample_rise_ns"
 echo "sample_fall_delay_ns = $&sample_fall_ns"

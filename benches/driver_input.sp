@@ -15,7 +15,7 @@ RCLK clk_source clk 50
 * The early lines change 0.1 ns after CLK falls, as soon as the latch opens. The late lines
 * change so that the latch's output crosses half the swing at the routed output delay; the
 * lead is the latch's own delay from D to Q into the T14 wire at that corner.
-.param latch_lead = {vddd < 1.71 ? 0.40n : vddd > 1.89 ? 0.20n : 0.27n}
+.param latch_lead = {vddd < 1.71 ? 0.82n : vddd > 1.89 ? 0.38n : 0.48n}
 .param early = 2.6n
 .param late = {logic_output_delay - latch_lead}
 .param bit_period = 5n
@@ -65,10 +65,10 @@ CDNT14L dnt14l 0 16f
 .control
 set num_threads=1
 save v(clk) v(t0l) v(t14l) v(dpt0e) v(dnt0e) v(dpt0l) v(dnt0l) v(dpt14e) v(dnt14e) v(dpt14l) v(dnt14l)
-+ v(xt14l.qp) v(xt14l.qn) v(xt0l.qp) v(xt0l.qn)
++ v(xt14l.qp) v(xt14l.qn) v(xt14l.ckb) v(xt0l.qp) v(xt0l.qn) v(xt0l.ckb)
 tran 5p 85n 0 20p
 wrdata driver_input.txt v(clk) v(t0l) v(t14l) v(dpt0e) v(dnt0e) v(dpt0l) v(dnt0l) v(dpt14e) v(dnt14e)
-+ v(dpt14l) v(dnt14l) v(xt0l.qp) v(xt0l.qn) v(xt14l.qp) v(xt14l.qn)
++ v(dpt14l) v(dnt14l) v(xt0l.qp) v(xt0l.qn) v(xt0l.ckb) v(xt14l.qp) v(xt14l.qn) v(xt14l.ckb)
 echo "driver_input: transient done"
 .endc
 .end

@@ -15,24 +15,30 @@ XB1N CKB CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.5
 XB2P CKI CKB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; fanout 1.5 into the gates
 XB2N CKI CKB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58 ; fanout 1.5 into the gates
 
-* Latch D and its complement side by side, so M and MB are equally driven and loaded when the
-* slave opens. A single-ended master with MB from an inverter put 2.1 ps between the directions.
-* The master must settle well before the slave opens, because the routed logic sets T and F
-* only about 0.5 ns before the CLK pin's edge at ss_cold. There, in T7's driver, QP and QN pass
-* mid-supply at most 0.26 ns after D does, and CKI rises 1.04 ns after D.
-XDIP DB D VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; drives the MB pass gate
-XDIN DB D VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; drives the MB pass gate
-XMTN D CKB M VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; pulls the falling side past the keeper
-XMTP D CKI M VDDA sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58 ; lifts the rising side to the rail
-XMBN DB CKB MB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; equal to the D side
-XMBP DB CKI MB VDDA sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58 ; equal to the D side
+* Buffer the line twice, so it sees gates only, and latch both phases side by side, so M
+* and MB are equally driven and loaded when the slave opens. The master must settle well
+* before the slave opens, because the routed logic's output latch, a single-strength cell,
+* sets T and F only about 0.5 ns before the CLK pin's edge at ss_cold.
+XDIP DB D VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 5 um of gate on the line
+XDIN DB D VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; low threshold for the latch's slow rise
+XDDP DD DB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; lifts M through the pass gate
+XDDN DD DB VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; pulls M through the pass gate
+XMTN DD CKB M VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; light on CKB, which opens the slave
+XMTP DD CKI M VDDA sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58 ; light on CKI, which opens the slave
+XMBN DB CKB MB VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; equal to the DD side
+XMBP DB CKI MB VDDA sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58 ; equal to the DD side
 
-* Keep the keepers short, so their gates add little to the load of M and MB. The PMOS are
-* 0.6 um long for the same off-state leakage as the slave's.
-XMKP M MB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.6 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; weak against the pass gates
-XMKN M MB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; released once the other side falls
-XMBKP MB M VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.6 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; weak against the pass gates
-XMBKN MB M VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; released once the other side falls
+* Switch the keepers off while the master is open, so nothing fights the pass gates. Keep
+* them short, so their gates add little to the load of M and MB. The PMOS are 0.6 um long
+* for the same off-state leakage as the slave's.
+XMKP M MB MKP VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.6 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; holds only
+XMKPC MKP CKB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; off while CLK is low
+XMKN M MB MKN VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; holds only
+XMKNC MKN CKI VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; off while CLK is low
+XMBKP MB M MBKP VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.6 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; holds only
+XMBKPC MBKP CKB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; off while CLK is low
+XMBKN MB M MBKN VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; holds only
+XMBKNC MBKN CKI VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; off while CLK is low
 
 * Feed the slave from inverters, never from M and MB themselves, because the slave pair
 * would overwrite the master through its transmission gates.

@@ -23,12 +23,14 @@ def test_logic_testbench_passes():
 
 
 # Co-simulation output delays
-# The corner's supply picks the routed delays, and the pins must cross half
-# the swing that long after CLK does.
-SUPPLIES = {"slow": 1.62, "typical": 1.80, "fast": 1.98}
+# The corner picks the routed delays, and the pins must cross half the swing
+# that long after CLK does. The pins' output inverters need the kit's models.
+CORNERS = {"slow": (1.62, "ss", -40), "typical": (1.80, "tt", 27), "fast": (1.98, "ff", 85)}
 EXPECTED = ("expected_output", "expected_address", "expected_strobe", "expected_sample")
-FIGURES = EXPECTED + ("t14_delay_ns", "f0_delay_ns", "comp_clk_delay_ns", "a5_delay_ns",
+FIGURES = EXPECTED + ("t14_delay_ns", "f0_delay_ns", "t14_fall_delay_ns", "f0_fall_delay_ns",
+                      "comp_clk_delay_ns", "comp_clk_fall_delay_ns", "a5_delay_ns",
                       "sample_rise_delay_ns", "sample_fall_delay_ns")
+MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 def read_delays(text):
@@ -41,17 +43,19 @@ def read_delays(text):
     return figures
 
 
-def run_delay_deck(tmp_path, supply):
+def run_delay_deck(tmp_path, corner):
     # Fill in $ROOT as signoff does, which ngspice leaves in a model's strings
     for name in ("cal_logic_cosim.spice", "logic_delays.spice"):
         text = (ROOT / "benches" / name).read_text()
         text = text.replace("$ROOT/benches/", f"{tmp_path}/").replace("$ROOT", str(ROOT))
         (tmp_path / name).write_text(text)
+    (tmp_path / ".spiceinit").write_text("set ng_nomodcheck\nset ngbehavior=hsa\nset num_threads=1\n")
     deck = (ROOT / "benches" / "cosim_delay.sp").read_text().replace("$ROOT/benches/", f"{tmp_path}/")
     title, rest = deck.split("\n", 1)
-    path = tmp_path / f"cosim_delay_{supply}.sp"
-    path.write_text(f"{title}\n.param vddd={supply}\n{rest}")
-    print(f"running the delay deck at {supply} V")
+    supply, process, temperature = CORNERS[corner]
+    path = tmp_path / f"cosim_delay_{corner}.sp"
+    path.write_text(f"{title}\n.lib {MODELS} {process}\n.temp {temperature}\n.param vddd={supply}\n{rest}")
+    print(f"running the delay deck at {process}, {supply} V, {temperature} C")
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
                             text=True, timeout=120, stdin=subprocess.DEVNULL)
     assert result.returncode == 0, result.stderr[-2000:]
@@ -63,11 +67,13 @@ def test_cosim_delays_follow_the_corner(tmp_path):
     result = subprocess.run(["make", "-s", "-C", str(ROOT / "logic"), "cosim"],
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stderr
-    delays = {corner: run_delay_deck(tmp_path, supply) for corner, supply in SUPPLIES.items()}
+    delays = {corner: run_delay_deck(tmp_path, corner) for corner in CORNERS}
     for corner, figures in delays.items():
         print(f"{corner}: {figures}")
         checks = {"t14_delay_ns": "expected_output", "f0_delay_ns": "expected_output",
-                  "comp_clk_delay_ns": "expected_strobe", "a5_delay_ns": "expected_address",
+                  "t14_fall_delay_ns": "expected_output", "f0_fall_delay_ns": "expected_output",
+                  "comp_clk_delay_ns": "expected_strobe", "comp_clk_fall_delay_ns": "expected_strobe",
+                  "a5_delay_ns": "expected_address",
                   "sample_rise_delay_ns": "expected_sample", "sample_fall_delay_ns": "expected_sample"}
         for name, expected in checks.items():
             assert abs(figures[name] - figures[expected] * 1e9) < 0.02, f"{name} at {corner}"
