@@ -132,28 +132,50 @@ Xout_a3 a3_drive A3 VDDD VSSD logic_output_inverter mult=4
 Xout_a4 a4_drive A4 VDDD VSSD logic_output_inverter mult=4
 Xout_a5 a5_drive A5 VDDD VSSD logic_output_inverter mult=4
 
-* Break the analog step every 100 ps for 500 ps after COMP_CLK rises
+* Break the analog step every 50 ps for 450 ps after COMP_CLK rises
 * The whole-circuit decks loosen the truncation limit, and with no breakpoints the
 * StrongARM latch then regenerated in steps of 70 to 90 ps and every decision against
-* a 2 mV input came out wrong. Each breakpoint restarts the step at 10 ps, which holds
-* the regeneration to steps of about 50 ps or less at every corner. The falling edges
-* follow COMP_CLK's own within 1 fs, so their breakpoints merge with it. The guards
-* take COMP_CLK after its delay stage, as the comparator does.
+* a 2 mV input came out wrong. Each breakpoint restarts the step at 10 ps. With guards
+* every 100 ps from 100 ps after the pin's edge, the tt preset deck decided all 16
+* decisions wrongly, since the latch regenerated within the first 100 ps; with the first
+* guard 40 ps after the edge it decided all rightly. So the guards run from the edge
+* itself, 50 ps apart. They take COMP_CLK's delay stage, whose output is the pin's
+* inverse: the pin crosses half the swing 60 ps plus the output inverter's rise lag
+* after the stage's output falls (benches/cosim_delay.sp prints the first and last
+* guards' times from that edge). Their falling edges follow the stage's own within
+* 1 fs, so those breakpoints merge with it.
+.param guard_start = {pin_rise_lag + 60p}
 Aguard1 comp_clk_late guard1 guard_delay1
 Aguard2 comp_clk_late guard2 guard_delay2
 Aguard3 comp_clk_late guard3 guard_delay3
 Aguard4 comp_clk_late guard4 guard_delay4
 Aguard5 comp_clk_late guard5 guard_delay5
-.model guard_delay1 d_buffer rise_delay=100p fall_delay=1e-15
-.model guard_delay2 d_buffer rise_delay=200p fall_delay=1e-15
-.model guard_delay3 d_buffer rise_delay=300p fall_delay=1e-15
-.model guard_delay4 d_buffer rise_delay=400p fall_delay=1e-15
-.model guard_delay5 d_buffer rise_delay=500p fall_delay=1e-15
-Aguard [guard1 guard2 guard3 guard4 guard5] [guard_mark1 guard_mark2 guard_mark3 guard_mark4 guard_mark5] guard_mark
+Aguard6 comp_clk_late guard6 guard_delay6
+Aguard7 comp_clk_late guard7 guard_delay7
+Aguard8 comp_clk_late guard8 guard_delay8
+Aguard9 comp_clk_late guard9 guard_delay9
+Aguard10 comp_clk_late guard10 guard_delay10
+.model guard_delay1 d_inverter rise_delay={guard_start + 0p} fall_delay=1e-15
+.model guard_delay2 d_inverter rise_delay={guard_start + 50p} fall_delay=1e-15
+.model guard_delay3 d_inverter rise_delay={guard_start + 100p} fall_delay=1e-15
+.model guard_delay4 d_inverter rise_delay={guard_start + 150p} fall_delay=1e-15
+.model guard_delay5 d_inverter rise_delay={guard_start + 200p} fall_delay=1e-15
+.model guard_delay6 d_inverter rise_delay={guard_start + 250p} fall_delay=1e-15
+.model guard_delay7 d_inverter rise_delay={guard_start + 300p} fall_delay=1e-15
+.model guard_delay8 d_inverter rise_delay={guard_start + 350p} fall_delay=1e-15
+.model guard_delay9 d_inverter rise_delay={guard_start + 400p} fall_delay=1e-15
+.model guard_delay10 d_inverter rise_delay={guard_start + 450p} fall_delay=1e-15
+Aguard [guard1 guard2 guard3 guard4 guard5 guard6 guard7 guard8 guard9 guard10]
++ [guard_mark1 guard_mark2 guard_mark3 guard_mark4 guard_mark5 guard_mark6 guard_mark7 guard_mark8 guard_mark9 guard_mark10] guard_mark
 .model guard_mark dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
 Rguard1 guard_mark1 0 1meg
 Rguard2 guard_mark2 0 1meg
 Rguard3 guard_mark3 0 1meg
 Rguard4 guard_mark4 0 1meg
 Rguard5 guard_mark5 0 1meg
+Rguard6 guard_mark6 0 1meg
+Rguard7 guard_mark7 0 1meg
+Rguard8 guard_mark8 0 1meg
+Rguard9 guard_mark9 0 1meg
+Rguard10 guard_mark10 0 1meg
 .ends cal_logic_cosim

@@ -48,7 +48,7 @@ Ca5 A5 0 10f
 
 .control
 set num_threads=1
-save v(vddd) v(clk) v(t14) v(f0) v(sample) v(comp_clk) v(a5)
+save v(vddd) v(clk) v(t14) v(f0) v(sample) v(comp_clk) v(a5) v(xlogic.guard_mark1) v(xlogic.guard_mark10)
 tran 10p 100n
 
 * Read the logic threshold
@@ -81,6 +81,13 @@ let comp_ns = (comp_rise - floor((comp_rise - 2.5n) / 5n) * 5n - 2.525n) * 1e9
 let comp_fall_ns = (comp_fall - floor((comp_fall - 2.5n) / 5n) * 5n - 2.525n) * 1e9
 let a5_ns = (a5_rise - floor((a5_rise - 2.5n) / 5n) * 5n - 2.525n) * 1e9
 
+* Time the first and last breakpoint guards from COMP_CLK's rise; their marks swing
+* 0 to 1 V with 100 ps edges, so each crosses 0.5 V 50 ps after its breakpoint
+meas tran guard1_rise when v(xlogic.guard_mark1)=0.5 rise=1
+meas tran guard10_rise when v(xlogic.guard_mark10)=0.5 rise=1
+let guard1_ns = (guard1_rise - 50p - comp_rise) * 1e9
+let guard10_ns = (guard10_rise - 50p - comp_rise) * 1e9
+
 echo "cosim_delay: transient done"
 echo "t14_delay_ns = $&t14_ns"
 echo "f0_delay_ns = $&f0_ns"
@@ -91,5 +98,7 @@ echo "comp_clk_fall_delay_ns = $&comp_fall_ns"
 echo "a5_delay_ns = $&a5_ns"
 echo "sample_rise_delay_ns = $&sample_rise_ns"
 echo "sample_fall_delay_ns = $&sample_fall_ns"
+echo "guard1_after_strobe_ns = $&guard1_ns"
+echo "guard10_after_strobe_ns = $&guard10_ns"
 .endc
 .end

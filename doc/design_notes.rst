@@ -329,3 +329,17 @@ The DAC and dummy switches also opened 0.46 ns after the edge at tt, under a sma
 With the final circuit, in the clean-clone CI run of revision 9a409f9, the tone bench reads 73.114, 72.672 and 73.298 dB at tt, ss_cold and ff_hot, against 73.521, 73.673 and 73.243 dB for the array alone (73.249, 73.126 and 73.240 against 73.562, 73.826 and 73.251 dB in the run of revision 43b5a7a, with another order of the extracted capacitors), and the sense bench reads no wrong decision, with the smallest input at the strobe 286, 289 and 215 uV (239, 190 and 236 uV before). A second run of the tone bench on revision 9d995ec, for the datasheet's plot, read 58.693, 57.031 and 60.459 dB; the order of the extracted core's capacitors differs between extractions. On the sense bench the decision after a full-range tap change at ss_cold is shifted by +0.78 LSB after a change from tap 60 to 4 and -0.61 LSB after 4 to 60, which the model carries. The tone bench keeps trtol at 1: with xtrtol at 7 the first version with dummies read 66.805 dB at tt, with a floor of spurs near -67 dBc over many bins, in 796 CPU-seconds.
 
 In the first clean-clone CI run with the new sample-and-hold (revision fad8a39), the sense block deck of the model bench at ss_cold, seed 49, logged "Dynamic gmin stepping failed" and then "True gmin stepping completed" for one operating point, and ``benches/model_blocks.py`` refused the run on the word "failed", so the rows inl_cal and converge had no value for that seed and the run ended in SIGNOFF FAIL. The period latches of the new sample-and-hold hold either state while CLK is high, which that operating point, with CLK and SAMPLE low, leaves open. A ``.nodeset`` on those latches did not change Newton's path. ngspice goes on only once one of its steppings completes, so the check now takes a failed gmin stepping that a completed stepping follows as a solved point, and refuses every other failure; run by hand on that seed, the bench finished with 0.2788 LSB of calibrated INL.
+
+Drivers' masters fighting the logic's output latch
+--------------------------------------------------
+
+The routed logic drives every T and F line from a sky130_fd_sc_hd__dlrtn_1, whose output stage is a 1 um high-threshold PMOS and a 0.65 um NMOS, while the co-simulation drove its pins from an ideal bridge through 1 kohm and the array and charge decks drive T and F through 50 ohm. The master passed the line to M through its transmission gate, and M's NMOS keeper, still held on by MB, sank the line's current until DB switched, which needed the line past the input inverter's threshold. The latch could not lift the line that far, so a rising change was taken a period late and a line high for one period never switched. The ``driver_input`` bench, which drives T0's and T14's wires from that latch, missed 16 of 56 bits at tt, ss_cold and ff_hot on revision 0a3f4bf.
+
+The line now drives only the input inverter, and a second inverter drives M's pass gate. A first cut kept the keepers always on, and the charge deck at ss_cold then failed on 6 of 20 seeds, with T6 or F1 never switching, because MB's keeper held DB below the second inverter's threshold after the line fell. The keepers are now switched off while the master is open. Sizing was done on ``driver_input`` at ss_cold with T14's latch at the routed delay: an input inverter of 2/3 um (a low threshold for the latch's slow rise) and a second inverter of 5/2 um let the master settle 0.175 ns before CKB falls, and the late lines switch within 1.1 ps of lines that change as the latch opens. Pass gates widened to 1.5/2 um gave 0.170 ns and 0.79 ps, but the array bench at ss_cold then settled in 1.573 ns against 1.477 ns with 1/1.5 um, under the heavier load on CKB and CKI, so the pass gates keep their size. The clocked keepers themselves lengthen that settling from 1.244 ns (``signoff sim`` runs on the work tree, decks not kept).
+
+The co-simulation now drives each pin through a copy of its cell's last inverter (dlrtn_1 for T, F and COMP_CLK, dfrtp_2 for SAMPLE, dlrtn_4 for REF_A), and its delay stages take off each corner's lag of those inverters, measured by ``benches/cosim_delay.sp`` into 10 fF, so the pins cross half the swing within 1 ps of the routed delays in both directions. With that drive the top bench at ss_cold read 0.3038 LSB of ramp INL and 0.2737 LSB of DNL, against 0.1366 and 0.1257 LSB with SAMPLE alone driven as before and 0.1424 and 0.1216 LSB with every pin driven as before (``signoff sim`` on the work tree with the present drivers), so the change comes from SAMPLE's drive, whose edge starts the sample-and-hold's tracks.
+
+Comparator breakpoints on the wrong edge
+----------------------------------------
+
+In the clean-clone CI run of revision 1d80da5 the preset bench read one wrong decision at two of its three corners (row preset_sign), while ``signoff sim`` of that revision here read none at tt, ss_cold and ff_hot, and six copies of the tt deck run side by side wrote identical waveforms, so the decision hung on where the simulator put its time points. That revision made the co-simulation's delay stages inverters that feed the pins' output inverters, so COMP_CLK's stage output became the pin's inverse, and the breakpoint guards, which took that output's rising edge, marked 100 to 500 ps after COMP_CLK's falling edge instead of its rising one. The StrongARM latch then regenerated in steps of 105 to 151 ps. With xtrtol at 20 in place of 28 the tt deck read 7 of 16 decisions wrong with device bypass, and 9 without it, against 1.2 to 2.4 mV at the comparator's input (about 35 mV at the latch). Guards from 40 to 440 ps after the pin's edge decided all 16 rightly at tt with xtrtol at 20 and at all three corners with 28, but guards from 100 to 500 ps after it decided all 16 wrongly at tt, since the latch regenerates within the first 100 ps. The guards now lie every 50 ps from the pin's edge to 450 ps after it, which ``tests/test_logic.py`` checks through ``benches/cosim_delay.sp`` at three corners (within 1 ps). With them the preset deck decided all 16 rightly at tt, ss_cold and ff_hot, and with xtrtol at 20 at tt and ss_cold, in steps of at most 28 ps through the regeneration (``signoff sim`` and hand reruns of its decks on the work tree, not kept); a preset run took 138 to 149 seconds by ngspice's count and the loop run at tt 443 seconds.

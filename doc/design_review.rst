@@ -204,3 +204,7 @@ The redesign of the drivers and the clock tree for matched timing, and the move 
      - Fatal
      - Bottom plates shorted before each track; dummies track the other periods.
      - Row ``tone_sfdr``; model tracks in ``sfdr_cal``.
+   * - Masters held a rising T or F line from the logic's output latch below threshold, so changes came late or never.
+     - Fatal
+     - Line buffered, keepers off while the master is open.
+     - Row ``driver_input``, co-simulation pins driven like the cells.

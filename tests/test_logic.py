@@ -29,7 +29,8 @@ CORNERS = {"slow": (1.62, "ss", -40), "typical": (1.80, "tt", 27), "fast": (1.98
 EXPECTED = ("expected_output", "expected_address", "expected_strobe", "expected_sample")
 FIGURES = EXPECTED + ("t14_delay_ns", "f0_delay_ns", "t14_fall_delay_ns", "f0_fall_delay_ns",
                       "comp_clk_delay_ns", "comp_clk_fall_delay_ns", "a5_delay_ns",
-                      "sample_rise_delay_ns", "sample_fall_delay_ns")
+                      "sample_rise_delay_ns", "sample_fall_delay_ns",
+                      "guard1_after_strobe_ns", "guard10_after_strobe_ns")
 MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
 
@@ -77,6 +78,10 @@ def test_cosim_delays_follow_the_corner(tmp_path):
                   "sample_rise_delay_ns": "expected_sample", "sample_fall_delay_ns": "expected_sample"}
         for name, expected in checks.items():
             assert abs(figures[name] - figures[expected] * 1e9) < 0.02, f"{name} at {corner}"
+        # The comparator regenerates just after COMP_CLK's pin rises, and the
+        # breakpoint guards must lie from that edge to 450 ps after it
+        assert abs(figures["guard1_after_strobe_ns"]) < 0.005, f"first guard at {corner}"
+        assert abs(figures["guard10_after_strobe_ns"] - 0.45) < 0.005, f"last guard at {corner}"
     for name in EXPECTED:
         assert delays["slow"][name] > delays["typical"][name] > delays["fast"][name]
 
