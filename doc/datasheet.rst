@@ -3,7 +3,7 @@ Sylca datasheet
 
 Sylca is a 10-bit, 200 MS/s current-steering transmit DAC hard macro on SKY130 at 1.8 V. It steers 4 mA of full-scale current into two on-chip 50 ohm loads, so you get a differential output of 0.4 V peak to peak with a 0.39 mV LSB and no external termination. Fifteen unary MSB cells of 64 LSB carry the coarse code and a 7-bit binary fine section the rest. A background calibration compares each MSB level with a 64-segment resistor string and corrects its static error in the digital domain with a multipath sign-error LMS filter (A. Fenaroli, "Techniques for High Speed and Low Power Digital-to-Analog Converters", doctoral dissertation, Politecnico di Milano, 2014, sections 4.4 and 4.5). You feed it a code on every clock edge, a 62.5 uA reference current and a clock, and it calibrates itself while it converts.
 
-Every figure below names the run that made it. Unless a row says otherwise, it comes from the clean-clone CI run of revision 9a409f9, in which ``bash .ci/run`` ran ``signoff run`` on ``signoff/sylca.toml`` and ``signoff/msb_core.toml`` in 42.7 minutes on 8 cores and exited 0 with SIGNOFF OPEN. Every figure of the array's switching (its tone, the charges, the instants, and the calibrated SFDR and agreement that take them) was read with T and F at the routed logic's output delay of the table under Timing.
+Every figure below names the run that made it. Unless a row says otherwise, it comes from the clean-clone CI run of revision 6fb76ec, in which ``bash .ci/run`` ran ``signoff run`` on ``signoff/sylca.toml`` and ``signoff/msb_core.toml`` in 41.3 minutes on 8 cores and exited 0 with SIGNOFF OPEN. Every figure of the array's switching (its tone, the charges, the instants, and the calibrated SFDR and agreement that take them) was read with T and F at the routed logic's output delay of the table under Timing.
 
 Default conditions
 ------------------
@@ -89,7 +89,7 @@ Pins
 Timing
 ------
 
-D is registered on the rising edge of CLK. The analog output follows D by three clock periods plus the switch drivers' delay: the lines switch 0.41 ns (ff_hot), 0.48 ns (tt) and 0.74 ns (ss_cold) after the CLK edge on average. The logic's outputs T, F, REF_A and COMP_CLK must change no earlier than 1.5 ns after the CLK pin's edge, because the drivers retime T and F on that same edge, and T and F must settle by the next edge. In a deck of the array with every line toggling, the mean switching instant of each direction moved by 0.6 ps at most over arrivals of T and F from 2.5 ns after the edge to 0.1 ns after the next one, at ss_cold and ff_hot. The routed logic passes them through latches that open when CLK falls, and SAMPLE leaves a flop of its own, which must settle within 1.5 ns of the edge, because the sample-and-hold tracks from SAMPLE's edge to the next CLK edge and SAMPLE must fall before CLK does. The table gives the routed delays after the CLK edge that the whole-circuit benches, the array's tone and the charge deck use at each corner (flow bench, the latest change at ss_n40C_1v60 and tt_025C_1v80, the earliest at ff_100C_1v95).
+D is registered on the rising edge of CLK. The analog output follows D by three clock periods plus the switch drivers' delay: the lines switch 0.41 ns (ff_hot), 0.48 ns (tt) and 0.75 ns (ss_cold) after the CLK edge on average. The logic's outputs T, F, REF_A and COMP_CLK must change no earlier than 1.5 ns after the CLK pin's edge, because the drivers retime T and F on that same edge, and a change of T or F must settle in the drivers' master before the next edge closes it. Each driver loads its line with one inverter of 2/3 um, and its master's keepers are off while the master is open, so the line is never fought. Driven through the T0 and T14 wires from the routed logic's output latch (sky130_fd_sc_hd__dlrtn_1), the drivers take every change on the next edge at tt, ss_cold and ff_hot; a change at the routed delay settles in the master 1.429, 0.175 and 1.929 ns before the driver's clock closes it, and switches within 0.00, 1.10 and 0.00 ps of a change made as the latch opens (driver_input bench). The routed logic passes them through latches that open when CLK falls, and SAMPLE leaves a flop of its own, which must settle within 1.5 ns of the edge, because the sample-and-hold tracks from SAMPLE's edge to the next CLK edge and SAMPLE must fall before CLK does. The table gives the routed delays after the CLK edge that the whole-circuit benches, the array's tone and the charge deck use at each corner (flow bench, the latest change at ss_n40C_1v60 and tt_025C_1v80, the earliest at ff_100C_1v95).
 
 .. list-table::
    :header-rows: 1
@@ -165,23 +165,23 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - model
    * - Calibrated SFDR, 17/128 fs, with every line's rise and fall charge
      - at least 60 dB
-     - 65.59 dB (70.50 dB without the charges)
-     - ss_cold, seed 1
+     - 66.88 dB (69.65 dB without the charges)
+     - ss_cold, seed 11
      - model with the charge deck, T and F at the routed delay, 20 seeds a corner
    * - Calibrated SFDR, 57/128 fs, with the charges (stretch)
      - at least 55 dB
-     - 64.39 dB
-     - ss_cold, seed 8
+     - 63.88 dB
+     - ss_cold, seed 5
      - model with the charge deck, T and F at the routed delay, 20 seeds a corner
    * - Spread (sigma) of the switching instants, lines of 16 LSB or more, worse direction
      - at most 8 ps (own row)
-     - 6.193 ps
-     - ss_cold, seed 3
+     - 6.625 ps
+     - ss_cold, seed 19
      - charge deck, T and F at the routed delay, 20 seeds a corner
    * - Mean instant steered to OUTN less steered to OUTP, the same lines
      - at most 5 ps (own row)
-     - 3.954 ps
-     - ss_cold, seed 19
+     - 3.705 ps
+     - ss_cold, seed 5
      - charge deck, T and F at the routed delay, 20 seeds a corner
    * - Decisions until every coefficient stays within 0.25 LSB of final
      - at most 65536
@@ -195,37 +195,37 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - model, 200 seeds
    * - Uncalibrated SFDR of the array, 17/128 fs over 128 samples, nominal devices, T and F at the routed delay
      - at least 60 dB (own row)
-     - 73.243 dB (73.521 at tt, 73.673 at ss_cold)
+     - 73.300 dB (73.682 at tt, 73.516 at ss_cold)
      - ff_hot
      - array_tone bench, extracted
    * - Uncalibrated SFDR of the whole circuit, 17/128 fs over 128 samples, logic in co-simulation at its routed delays, CAL_EN low, nominal devices
      - at least 60 dB (own row)
-     - 72.672 dB (73.114 at tt, 73.298 at ff_hot)
+     - 72.051 dB (73.128 at tt, 73.247 at ff_hot)
      - ss_cold
      - tone bench, whole circuit, extracted
    * - Uncalibrated SFDR, model against extracted array, 17/128 fs over 128 samples
      - at most 3 dB apart
-     - 0.03 to 2.45 dB apart over three seeds a corner with T and F at the routed delay (array 65.10 to 73.51 dB), run outside CI because the nine runs take about 175 CPU-minutes (``make agreement`` on revision 9094b02, 1100 to 1284 CPU-seconds a run with nine side by side)
+     - 0.03 to 2.45 dB apart over three seeds a corner with T and F at the routed delay (array 65.10 to 73.51 dB), run outside CI because the nine runs take about 175 CPU-minutes (``make agreement`` on revision 9094b02, whose drivers had neither the input buffer nor the clocked keepers of the present ones, not rerun since; 1100 to 1284 CPU-seconds a run with nine side by side)
      -
      - extracted array and model
    * - Ramp INL, 128 points in steps of 8 codes, logic in the loop
      - at most 1.0 LSB
-     - 0.0174 LSB
+     - 0.0272 LSB
      - tt
      - whole circuit, extracted
    * - Largest error of an 8-code ramp step
      - at most 1.0 LSB
-     - 0.1219 LSB
+     - 0.2736 LSB
      - ss_cold
      - whole circuit, extracted
    * - Full-scale step settling to 0.5 LSB, the array alone (the specification's row)
      - at most 4 ns
-     - 1.244 ns
+     - 1.477 ns
      - ss_cold
      - array_step bench, array, extracted
    * - Full-scale step settling to 0.5 LSB, whole circuit, within the step's period, which holds a track of the sample-and-hold or of its dummies
      -
-     - 3.679 ns (2.408 at tt, 1.726 at ff_hot)
+     - 4.139 ns, past 4 ns (2.434 at tt, 2.488 at ff_hot)
      - ss_cold
      - top bench, whole circuit, extracted
    * - Wake-up to within 1 LSB after PD falls
@@ -235,12 +235,12 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - whole circuit, extracted
    * - Power-down current, logic leakage included
      - at most 10 uA
-     - 7.748 uA (analog 0.341 uA, logic 1.15 x 6.441 uA)
+     - 7.963 uA (analog 0.556 uA, logic 1.15 x 6.441 uA)
      - ff_hot
      - whole circuit and OpenSTA on the synthesised logic
    * - Analog power, 200 MS/s, codes alternating 0 and 1023
      - at most 24 mW
-     - 10.967 mW
+     - 11.200 mW
      - tt
      - whole circuit, extracted
    * - Comparator offset sigma, 30 mismatch samples
@@ -254,11 +254,11 @@ Each row gives the specification's limit, the worst figure over the corners or m
      - ss_cold to ff_hot
      - .noise of the preamplifier plus kT/C of the hold capacitors
 
-Every period of the whole circuit holds one track: the sample-and-hold's in the sampled period and its dummies' in the other three. Each track connects 200 fF a side, shorted beforehand to its pair's common mode, to OUTP and OUTN, which give up C (V - V_cm), about 0.2% of their level, and return within the period. In the period means, and so in the spectrum, that is a gain, and the whole circuit's tone reads 0.41 and 1.00 dB below the array's at tt and ss_cold and 0.06 dB above it at ff_hot, in the same run. The level at the end of a period comes later than in the array alone, as the settling rows show, and the top bench, which reads each ramp level over the last 1.5 ns of its period, reads 0.1408 LSB of INL at ss_cold (0.0174 at tt, the ramp INL row's corner). On the sense bench the smallest input at the strobe after a full-range tap change is 286, 289 and 215 uV at tt, ss_cold and ff_hot, with the DAC 2 LSB from the reference.
+Every period of the whole circuit holds one track: the sample-and-hold's in the sampled period and its dummies' in the other three. Each track connects 200 fF a side, shorted beforehand to its pair's common mode, to OUTP and OUTN, which give up C (V - V_cm), about 0.2% of their level, and return within the period. In the period means, and so in the spectrum, that is a gain, and the whole circuit's tone reads 0.55, 1.47 and 0.05 dB below the array's at tt, ss_cold and ff_hot, in the same run. The level at the end of a period comes later than in the array alone, as the settling rows show, and the top bench, which reads each ramp level over the last 1.5 ns of its period, reads 0.3035 LSB of INL at ss_cold (0.0272 at tt, the ramp INL row's corner). At ss_cold the whole circuit's full-scale step is within 0.5 LSB only after 4.139 ns by the top bench, past the 4 ns that the specification's step row sets for the array alone; the bench's time points there lie 0.4 to 0.7 ns apart, and against the level at the end of the following period the output enters the band between 3.83 and 4.21 ns. SAMPLE's edge starts the tracks, and both figures grew when the co-simulation came to drive SAMPLE like its flop's output stage, in place of an ideal source through 1 kohm: the ramp INL at ss_cold went from 0.1366 to 0.3038 LSB (``signoff sim`` on the work tree). On the sense bench the smallest input at the strobe after a full-range tap change is 286, 289 and 215 uV at tt, ss_cold and ff_hot, with the DAC 2 LSB from the reference.
 
 The power-down row adds 1.15 times OpenSTA's leakage of the synthesised logic at ff_100C_1v95. The routed logic of the same CI run (flow bench) leaks 7.283 uA at ff_100C_1v95, 1.131 times the synthesised figure, so the row's allowance of 1.15 times covers the flow's latches, buffers and clock tree.
 
-Calibration corrects static errors only, so the calibrated spectrum keeps the harmonics of the switching's timing. The calibrated SFDR rows therefore come from the model with a rise and a fall charge for every line, measured by the charge deck at the same corner and seed on the array's own mismatch draws, and with each period of the record integrated exactly. The model also takes each period's track of the sample-and-hold or its dummies, C (V - V_cm) from each side, which is a gain. The drivers switch every line of 16 LSB or more within 6.193 ps (sigma) of the others and within 3.954 ps between the two directions at the worst seed, so against the charge-free figure of the same seed the charges lower the calibrated SFDR by at most 4.91 dB (66.43 against 71.34 dB at ss_cold seed 3) and raise it at some seeds by up to 3.36 dB (tt seed 10). The instants carry about 2 ps rms of numerical noise from the placement of the simulator's time points, which the spread figure includes.
+Calibration corrects static errors only, so the calibrated spectrum keeps the harmonics of the switching's timing. The calibrated SFDR rows therefore come from the model with a rise and a fall charge for every line, measured by the charge deck at the same corner and seed on the array's own mismatch draws, and with each period of the record integrated exactly. The model also takes each period's track of the sample-and-hold or its dummies, C (V - V_cm) from each side, which is a gain. The drivers switch every line of 16 LSB or more within 6.625 ps (sigma) of the others and within 3.705 ps between the two directions at the worst seed, so against the charge-free figure of the same seed the charges lower the calibrated SFDR by at most 5.30 dB (67.22 against 72.52 dB at ss_cold seed 12) and raise it at some seeds by up to 0.64 dB (tt seed 13). The instants carry about 2 ps rms of numerical noise from the placement of the simulator's time points, which the spread figure includes.
 
 The full-scale swing differs between corners because the loads are on-chip poly resistors. The string is the same poly and its current comes from the same bias, so the reference scales with the output and calibration is unaffected.
 
@@ -300,10 +300,10 @@ Power and area
      - Value
      - Source
    * - Analog power at 200 MS/s, tt
-     - 10.967 mW
+     - 11.200 mW
      - power bench, whole circuit
    * - Power-down current, ff_hot
-     - 7.748 uA
+     - 7.963 uA
      - pd bench
    * - Drawn MSB core
      - 470.1 x 71.0 um, 33376 um2
@@ -325,30 +325,30 @@ Calibration logic
      - Run
    * - Logic bench, every output and coefficient against the model at every period
      - 0 mismatches in 98888 periods, 3626 decisions
-     - CI run of 9a409f9
+     - CI run of 6fb76ec
    * - Unknown output bits after reset, RTL and synthesised netlist with the kit's cell models
      - 0
-     - reset test of ``logic/reset_test.py``, CI run of 9a409f9
+     - reset test of ``logic/reset_test.py``, CI run of 6fb76ec
    * - Routing violations, stock OpenROAD flow (sky130hd)
      - 0
-     - flow bench, CI run of 9a409f9
+     - flow bench, CI run of 6fb76ec
    * - Worst slack with a 5% derate, slow and fast Liberty
      - 0.000 ns slow (REF_A at ss_n40C_1v60, which must settle 1.25 ns before the next edge), 0.072 ns fast
-     - flow bench, CI run of 9a409f9
+     - flow bench, CI run of 6fb76ec
    * - Earliest change of T, F, REF_A and COMP_CLK after the CLK edge, fast corner
      - 2.752 ns, against the 1.5 ns the drivers need
-     - flow bench, CI run of 9a409f9
+     - flow bench, CI run of 6fb76ec
    * - Latest change of T and F after the CLK edge, slow corner
-     - 4.482 ns, against the 5.0 ns the drivers need
-     - flow bench, CI run of 9a409f9
+     - 4.482 ns, which settles in the drivers' master 0.175 ns before the master closes (driver_input bench)
+     - flow bench, CI run of 6fb76ec
    * - Routed leakage at ff_100C_1v95
      - 7.283 uA, 1.131 times the synthesised 6.441 uA
-     - flow bench, CI run of 9a409f9
+     - flow bench, CI run of 6fb76ec
 
 Plots
 -----
 
-Each plot names its run under it. The INL and convergence plots show ss_cold seed 16, the seed with the largest calibrated INL of that run, and the spectra the model_sfdr seed with the lowest calibrated SFDR. The tone plot shows the array alone, the whole circuit with the earlier sample-and-hold (``signoff sim`` of the tone bench on revision 9d995ec) and the whole circuit now. The plot of the switching instants puts the charge deck of the previous drivers with T and F at the routed delay (revision 54eceed, ss_cold seed 1) beside the present ones, and the array's spectra at the three corners come from the array_tone bench. The plots are made by ``doc/plots.py`` from the run's folders.
+Each plot names its run under it. The INL and convergence plots show ss_cold seed 16, the seed with the largest calibrated INL of that run, and the spectra the model_sfdr seed with the lowest calibrated SFDR. The tone plot shows the array alone (array_tone bench) and the whole circuit (tone bench) at the three corners. The plot of the switching instants puts the charge deck of the drivers of revision 9165d63, before their input buffer and clocked keepers, with T and F at the routed delay (``signoff sim`` of the model_sfdr bench on that revision, ss_cold seed 1), beside the present ones. The plots are made by ``doc/plots.py`` from the run's folders.
 
 .. image:: inl.png
 

@@ -339,6 +339,8 @@ The line now drives only the input inverter, and a second inverter drives M's pa
 
 The co-simulation now drives each pin through a copy of its cell's last inverter (dlrtn_1 for T, F and COMP_CLK, dfrtp_2 for SAMPLE, dlrtn_4 for REF_A), and its delay stages take off each corner's lag of those inverters, measured by ``benches/cosim_delay.sp`` into 10 fF, so the pins cross half the swing within 1 ps of the routed delays in both directions. With that drive the top bench at ss_cold read 0.3038 LSB of ramp INL and 0.2737 LSB of DNL, against 0.1366 and 0.1257 LSB with SAMPLE alone driven as before and 0.1424 and 0.1216 LSB with every pin driven as before (``signoff sim`` on the work tree with the present drivers), so the change comes from SAMPLE's drive, whose edge starts the sample-and-hold's tracks.
 
+In the clean-clone CI run of revision 6fb76ec, with these drivers and this drive, the ``driver_input`` bench missed no bit at tt, ss_cold and ff_hot, the array settled a full-scale step in 1.477 ns at ss_cold, the worst calibrated SFDR read 66.88 dB (ss_cold seed 11) and the timing rows 6.625 and 3.705 ps. The top bench there read 0.3035 LSB of ramp INL and a whole-circuit step settled to 0.5 LSB after 4.139 ns at ss_cold, past 4 ns, against 3.679 ns in the run of revision 9a409f9; a track in the step's period dips the output by up to 3.9 mV about 2.5 ns after the edge, and 4 ns after the edge the output is still 0.23 mV (0.6 LSB) from its mean over the period's last 0.5 ns (that run's waveform). The specification's step row reads the array alone, which meets it, so the whole circuit's figure stands in the datasheet as a weak point of the sample-and-hold's tracks; a faster recovery of the tracks at ss_cold is the fix it asks for, not yet made.
+
 Comparator breakpoints on the wrong edge
 ----------------------------------------
 
