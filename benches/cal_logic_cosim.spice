@@ -135,11 +135,10 @@ Xout_a5 a5_drive A5 VDDD VSSD logic_output_inverter mult=4
 * Break the analog step every 50 ps for 450 ps after COMP_CLK rises
 * The whole-circuit decks loosen the truncation limit, and with no breakpoints the
 * StrongARM latch then regenerated in steps of 70 to 90 ps and every decision against
-* a 2 mV input came out wrong. Each breakpoint restarts the step at 10 ps. With guards
-* every 100 ps from 100 ps after the pin's edge, the tt preset deck decided all 16
-* decisions wrongly, since the latch regenerated within the first 100 ps; with the first
-* guard 40 ps after the edge it decided all rightly. So the guards run from the edge
-* itself, 50 ps apart. They take COMP_CLK's delay stage, whose output is the pin's
+* a 2 mV input came out wrong. Each breakpoint restarts the step at 10 ps. The latch
+* regenerates within 100 ps of the pin's edge (a first guard 100 ps after it left all 16
+* preset decisions at tt wrong), so the guards run from the edge itself, 50 ps apart.
+* They take COMP_CLK's delay stage, whose output is the pin's
 * inverse: the pin crosses half the swing 60 ps plus the output inverter's rise lag
 * after the stage's output falls (benches/cosim_delay.sp prints the first and last
 * guards' times from that edge). Their falling edges follow the stage's own within
