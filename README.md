@@ -141,7 +141,7 @@ Run the tests, which build everything from source (logic, stimuli, the drawn cor
 make check
 ```
 
-`.ci/run` calls `make check` and prints the CPU time of every process it waited for. The clean-clone run of revision 6fb76ec that gave the figures above, with an empty HOME on an 8-core machine of this kind, took 212.6 CPU-minutes and 41.3 minutes, and it includes the logic's stock flow. That is above the project's 180 CPU-minutes, and on a 2-core machine as fast it would take about 110 minutes, close to CI's whole limit of 120. By ngspice's own count of each run, the whole-circuit tone took 1234, 1321 and 1088 seconds at tt, ss_cold and ff_hot, so at every corner one run is above the project's 15 CPU-minutes, and its three corners add about 61 CPU-minutes to the run; the array_tone bench took 457 to 464 CPU-seconds a corner, the loop bench 431 to 447 seconds, the top bench 288 to 335, the wake bench 222 to 244, the preset bench 136 to 149, the 60 model_sfdr runs 19.0 CPU-minutes together (16 to 22 CPU-seconds each, 10 to 16 of them in the charge deck) and the 200 model runs 21.4 (6 to 10 each). The clean-clone runs of revisions 9a409f9 and 13f8a67, with the drivers before their input buffer and clocked keepers, took 238.9 and 208.0 CPU-minutes, with the tone at 959 to 1198 and 924 to 1172 seconds a corner; the run of revision 43b5a7a, with the same circuits and benches as 9a409f9, took 182.4 CPU-minutes, with the tone at 846 to 1030 seconds a corner, and the run of revision e76658b a day earlier, without the tone bench, took 224.9, with the array_tone bench at 653 to 725 CPU-seconds a corner, so the machine's speed varies and these totals compare only roughly. The agreement bench is not in it, because its nine runs took about 175 CPU-minutes together, run beside each other on the same machine.
+`.ci/run` calls `make check` and prints the CPU time of every process it waited for. The clean-clone run of revision 6fb76ec that gave the figures above, with an empty HOME on an 8-core machine of this kind, took 212.6 CPU-minutes and 41.3 minutes, and it includes the logic's stock flow. That is above the project's 180 CPU-minutes, and on a 2-core machine as fast it would take about 110 minutes, close to CI's whole limit of 120. By ngspice's own count of each run, the whole-circuit tone took 1234, 1321 and 1088 seconds at tt, ss_cold and ff_hot, so at every corner one run is above the project's 15 CPU-minutes, and its three corners add about 61 CPU-minutes to the run; the array_tone bench took 457 to 464 CPU-seconds a corner, the loop bench 431 to 447 seconds, the top bench 288 to 335, the wake bench 222 to 244, the preset bench 136 to 149, the 60 model_sfdr runs 19.0 CPU-minutes together (16 to 22 CPU-seconds each, 10 to 16 of them in the charge deck) and the 200 model runs 21.4 (6 to 10 each). The clean-clone runs of revisions 9a409f9 and 13f8a67, with the drivers before their input buffer and clocked keepers, took 238.9 and 208.0 CPU-minutes, with the tone at 959 to 1198 and 924 to 1172 seconds a corner; the run of revision 43b5a7a, with the same circuits and benches as 9a409f9, took 182.4 CPU-minutes, with the tone at 846 to 1030 seconds a corner, and the run of revision e76658b a day earlier, without the tone bench, took 224.9, with the array_tone bench at 653 to 725 CPU-seconds a corner, so the machine's speed varies and these totals compare only roughly. The last clean-clone run, of revision 67dcc02, which changes only a comment and documents after 6fb76ec, took 220.0 CPU-minutes and 41.7 minutes on the same machine and exited 0 with the same open item; there the whole-circuit tone took 1147, 1293 and 1031 seconds at tt, ss_cold and ff_hot and read 72.917, 71.447 and 73.253 dB, and the array alone 73.827, 73.454 and 73.291 dB, within the spread of the capacitor order. The agreement bench is not in it, because its nine runs took about 175 CPU-minutes together, run beside each other on the same machine.
 
 While you design, run one bench at one corner, for example `signoff sim signoff/sylca.toml array_step --corner tt`. `make layout` writes the drawn core to `build/gds/msb_core.gds` and its extracted netlist to `build/layout/msb_core.spice`. `make crossings` runs each block's shortest bench at six crossings of the ranges, outside CI, and writes `build/crossings/table.md` (about 60 CPU-minutes). `make agreement` runs the agreement bench, three seeds at each corner, outside CI (18 to 21 CPU-minutes a run on the machine of the last CI run), into `build/agreement/`. Two developer decks stay outside the sign-off configuration, because no row reads them: `benches/sense_chain.sp` (reference, S/H and comparator at grid codes) and `benches/logic_smoke.sp` (the logic in co-simulation). `make -C logic check` runs the logic's own Icarus testbench, which pytest also runs.
 
