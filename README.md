@@ -62,7 +62,7 @@ The project's own rows hold these checks, each met in that run:
 
 The planted faults are caught in the same run: VREFP and VREFN exchanged between the reference and the S/H (row sense_errors), one cell's OUTP and OUTN straps exchanged in the drawn core (LVS), bit 3 of the fine section built from sixteen units (row inl_cal_seeds, 9.75 and 10.58 LSB) and the update's sign reversed for level 11 (row logic_bench, 98849 periods of 98888 wrong). The core row comes from `signoff run signoff/msb_core.toml`, which also passes DRC in KLayout and Magic and LVS in netgen, and ends in SIGNOFF PASS. The open items are listed in `signoff/pending`, which `make check` prints. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI (see `doc/crossings.rst`), and every block passes there.
 
-Note these weak points of this revision. The whole CI run is above the project's 180 CPU-minutes (next section), and the agreement of the model with the extracted array is not run in CI, because its nine array transients take about 175 CPU-minutes on the same machine (`signoff/pending`). The tone figures move by up to about 0.5 dB with the order in which Magic lists the extracted core's capacitors, which changes from one extraction to the next: at ss_cold the array alone read 73.826 and 73.673 dB and the whole circuit 73.126 and 72.672 dB in the clean-clone runs of revisions 43b5a7a and 9a409f9, which hold the same circuits and benches. The fine unit's spread reads 0.73% at ss_cold against 0.75%, and the replica's 0.169% against 0.2%, close enough that other mismatch draws read 0.227% once (`doc/design_notes.rst`). REF_A settles 3.743 ns after the CLK edge at ss_n40C_1v60 against its 3.75 ns bound, which leaves the slow slack at 0.000 ns. The switching instants carry about 2 ps rms of numerical noise from the placement of the simulator's time points, and the timing rows read it as spread. After a full-range tap change at ss_cold a decision is still shifted by about +0.78 or -0.61 LSB at the DAC output, depending on the direction of the change (sense bench), and the model carries that shift. The calibrated INL is above the uncalibrated INL on most seeds (datasheet, calibration). The sense bench drives REF_A, SAMPLE and COMP_CLK 1.5 ns after the edge, not at the routed delays, which only the whole-circuit benches use. Every period of the whole circuit holds a track of the sample-and-hold or of its dummies, which the outputs recover from within the period: the top bench reads a full-scale step of the whole circuit settled to 0.5 LSB after 4.139 ns at ss_cold, past the 4 ns of the specification's step row, which the project reads on the array alone (1.477 ns), and after 2.434 ns at tt and 2.488 ns at ff_hot. Its time points at the end of that period lie 0.4 to 0.7 ns apart, and against the level at the end of the following period the output enters the band between 3.83 and 4.21 ns (same run's waveform). The top bench, which reads the last 1.5 ns of each period, reads 0.3035 LSB of ramp INL at ss_cold. Both come from SAMPLE's edge, which starts the tracks: with SAMPLE driven like its flop's output stage, in place of an ideal source through 1 kohm, the ramp INL at ss_cold went from 0.1366 to 0.3038 LSB (`signoff sim` on the work tree, design notes). The whole-circuit tone took 1088 to 1321 seconds a corner by ngspice's count, the costliest bench of CI, above the project's bound of 15 CPU-minutes for one run at all three corners.
+Note these weak points of this revision. The whole CI run is above the project's 180 CPU-minutes (next section), and the agreement of the model with the extracted array is not run in CI, because its nine array transients take about 175 CPU-minutes on the same machine (`signoff/pending`). The tone figures move by up to about 0.6 dB with the order in which Magic lists the extracted core's capacitors, which changes from one extraction to the next: at ss_cold the array alone read 73.826 and 73.673 dB and the whole circuit 73.126 and 72.672 dB in the clean-clone runs of revisions 43b5a7a and 9a409f9, which hold the same circuits and benches. With the present drivers the whole circuit read 72.051 and 71.447 dB at ss_cold in the runs of revisions 6fb76ec and 67dcc02, which also hold the same circuits and benches. The fine unit's spread reads 0.73% at ss_cold against 0.75%, and the replica's 0.169% against 0.2%, close enough that other mismatch draws read 0.227% once (`doc/design_notes.rst`). REF_A settles 3.743 ns after the CLK edge at ss_n40C_1v60 against its 3.75 ns bound, which leaves the slow slack at 0.000 ns. The switching instants carry about 2 ps rms of numerical noise from the placement of the simulator's time points, and the timing rows read it as spread. After a full-range tap change at ss_cold a decision is still shifted by about +0.78 or -0.61 LSB at the DAC output, depending on the direction of the change (sense bench), and the model carries that shift. The calibrated INL is above the uncalibrated INL on most seeds (datasheet, calibration). The sense bench drives REF_A, SAMPLE and COMP_CLK 1.5 ns after the edge, not at the routed delays, which only the whole-circuit benches use. Every period of the whole circuit holds a track of the sample-and-hold or of its dummies, which the outputs recover from within the period: the top bench reads a full-scale step of the whole circuit settled to 0.5 LSB after 4.139 ns at ss_cold, past the 4 ns of the specification's step row, which the project reads on the array alone (1.477 ns), and after 2.434 ns at tt and 2.488 ns at ff_hot. Its time points at the end of that period lie 0.4 to 0.7 ns apart, and against the level at the end of the following period the output enters the band between 3.83 and 4.21 ns (same run's waveform). The top bench, which reads the last 1.5 ns of each period, reads 0.3035 LSB of ramp INL at ss_cold. Both come from SAMPLE's edge, which starts the tracks: with SAMPLE driven like its flop's output stage, in place of an ideal source through 1 kohm, the ramp INL at ss_cold went from 0.1366 to 0.3038 LSB (`signoff sim` on the work tree, design notes). The whole-circuit tone took 1088 to 1321 seconds a corner by ngspice's count, the costliest bench of CI, above the project's bound of 15 CPU-minutes for one run at all three corners.
 
 ## Matching and correction range
 
